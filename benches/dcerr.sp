@@ -1,0 +1,46 @@
+* dcerr.sp  pad error before trim at one input level
+
+.include spice/rt_core.sp
+.param vin=0.8
+
+* ------------------------------------------------------------------------------
+* Supplies and enables
+* ------------------------------------------------------------------------------
+* The operating point of the whole core is found by ramping the supplies, since a
+* plain .op fails to converge for some mismatch samples
+Vdd     vddh  0     pwl(0 0 0.5u {vdd})
+Vl      vddl  0     pwl(0 0 0.5u {vddl})
+Rch0    vddl  ch0   1k
+Rbuf    vddl  ben   1k
+Rch1    ch1   0     1k
+Rch2    ch2   0     1k
+Rch3    ch3   0     1k
+Rfrc    frc   0     1k
+
+* ------------------------------------------------------------------------------
+* Inputs and tester load
+* ------------------------------------------------------------------------------
+Vsrc    src   0     {vin}
+Rs0     src   in0   1k
+Vs1     s1    0     0.1
+Rs1     s1    in1   1k
+Vs2     s2    0     0.1
+Rs2     s2    in2   1k
+Vs3     s3    0     0.1
+Rs3     s3    in3   1k
+Cload   pad   0     30p
+Rload   pad   0     100k
+
+Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
+
+.control
+set num_threads=1
+save v(pad) v(in0)
+tran 5n 4u uic
+let diff = v(pad) - v(in0)
+meas tran late avg diff from=3.5u to=4u
+meas tran drift pp diff from=3.5u to=4u
+let err = late*1000
+echo "error_mv = $&err"
+.endc
+.end

@@ -1,0 +1,80 @@
+* function.sp  whole IP observes each input, then forces in2
+
+.include spice/rt_top.sp
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and requests
+* ------------------------------------------------------------------------------
+* Supplies ramp from zero and the run starts from zero (uic), because a plain
+* operating point of the whole core does not converge reliably
+Vdd     vddh  0     pwl(0 0 100n {vdd})
+Vl      vddl  0     pwl(0 0 100n {vddl})
+* 20 MHz; requests change on the falling clock edge
+Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
+Rclk    ck    clk   1k
+Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
+Rrst    rs    rst_n 1k
+Vobs    ob    0     pwl(0 0 300n 0 301n {vddl})
+Robs    ob    obs_en 1k
+Vfrc    fe    0     pwl(0 0 4.3u 0 4.301u {vddl})
+Rfrc    fe    force_en 1k
+* sel steps 0, 1, 2, 3 each microsecond from 300 ns, then 2 for the force phase
+Vsel0   sa    0     pwl(0 0 1.3u 0 1.301u {vddl} 2.3u {vddl} 2.301u 0 3.3u 0 3.301u {vddl}
++ 4.3u {vddl} 4.301u 0)
+Rsel0   sa    sel0  1k
+Vsel1   sb    0     pwl(0 0 2.3u 0 2.301u {vddl})
+Rsel1   sb    sel1  1k
+
+* ------------------------------------------------------------------------------
+* Inputs
+* ------------------------------------------------------------------------------
+Vs0     s0    0     0.2
+Rs0     s0    in0   1k
+Vs1     s1    0     0.6
+Rs1     s1    in1   1k
+* in2's own driver drops to 0.6 V for the force phase so that the forced step shows
+Vs2     s2    0     pwl(0 1.0 4.3u 1.0 4.31u 0.6)
+Rs2     s2    in2   1k
+Vs3     s3    0     1.4
+Rs3     s3    in3   1k
+
+* ------------------------------------------------------------------------------
+* Tester: 30 pF and 100 kOhm, and a 50 Ohm force source behind its relay
+* ------------------------------------------------------------------------------
+Cload   pad   0     30p
+Rload   pad   0     100k
+Vforce  fv    0     1.0
+Rforce  fv    fr    50
+Srelay  fr    pad   rl    0     relay
+Vrelay  rl    0     pwl(0 0 4.6u 0 4.61u 1)
+.model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
+
+.control
+set num_threads=1
+save v(pad) v(in0) v(in1) v(in2) v(in3)
+* A 0.25 ns maximum step: with free steps the run can stop with 'timestep too
+* small' at the edge where the buffer is enabled
+tran 0.5n 5.3u 0 0.25n uic
+meas tran e0 find v(pad) at=1.29u
+meas tran e1 find v(pad) at=2.29u
+meas tran e2 find v(pad) at=3.29u
+meas tran e3 find v(pad) at=4.29u
+meas tran i0 find v(in0) at=1.29u
+meas tran i1 find v(in1) at=2.29u
+meas tran i2 find v(in2) at=3.29u
+meas tran i3 find v(in3) at=4.29u
+let err = vector(4)
+let err[0] = abs(e0 - i0)*1000
+let err[1] = abs(e1 - i1)*1000
+let err[2] = abs(e2 - i2)*1000
+let err[3] = abs(e3 - i3)*1000
+let worst = vecmax(err)
+echo "errors_mv = $&err"
+echo "error_mv = $&worst"
+meas tran forced find v(in2) at=5.29u
+let share = (forced - 0.6)/(1.0 - 0.6)
+echo "force_share = $&share"
+.endc
+.end

@@ -1,0 +1,26 @@
+* leak.sp  bus leakage of an open channel with 5.5 V at its input
+
+.include spice/rt_channel.sp
+.include spice/rt_vmid.sp
+.include spice/rt_bias.sp
+
+Vdd     vddh  0     {vdd}
+Vl      vddl  0     {vddl}
+Ron     on    0     1k
+Vs      s     0     5.5
+Rs      s     in    1k
+Vbus    bus   0     0.8
+
+Xbias   vddh  0     ibuf  ivmid rt_bias
+Xvmid   vddh  0     vmid  vmref ivmid rt_vmid
+Xch     in    bus   vmid  vmref on    vddh vddl 0 rt_channel
+* rt_bias's buffer output is mirrored in the buffer, so a diode stands in here
+Xpd     ibuf  ibuf  vddh  vddh  sg13_hv_pmos w=4u l=2u
+
+.control
+set num_threads=1
+op
+let leak = abs(i(Vbus))*1e9
+echo "bus_na = $&leak"
+.endc
+.end

@@ -1,0 +1,54 @@
+* power.sp  idle current and observe power of the whole IP
+
+.include spice/rt_top.sp
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and requests
+* ------------------------------------------------------------------------------
+* Supplies ramp from zero and the run starts from zero (uic), because a plain
+* operating point of the whole core does not converge reliably
+Vdd     vddh  0     pwl(0 0 100n {vdd})
+Vl      vddl  0     pwl(0 0 100n {vddl})
+Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
+Rclk    ck    clk   1k
+Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
+Rrst    rs    rst_n 1k
+* Idle until 1.25 us, then in0 is observed
+Vobs    ob    0     pwl(0 0 1.25u 0 1.251u {vddl})
+Robs    ob    obs_en 1k
+Rfrc    force_en 0  1k
+Rsel0   sel0  0     1k
+Rsel1   sel1  0     1k
+
+* ------------------------------------------------------------------------------
+* Inputs and tester load
+* ------------------------------------------------------------------------------
+Vs0     s0    0     0.8
+Rs0     s0    in0   1k
+Vs1     s1    0     0.1
+Rs1     s1    in1   1k
+Vs2     s2    0     0.1
+Rs2     s2    in2   1k
+Vs3     s3    0     0.1
+Rs3     s3    in3   1k
+Cload   pad   0     30p
+Rload   pad   0     100k
+
+Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
+
+.control
+set num_threads=1
+save i(Vdd) i(Vl) v(vddh) v(vddl) v(pad)
+* A 0.25 ns maximum step: with free steps the run can stop with 'timestep too
+* small' at the edge where the buffer is enabled
+tran 0.5n 3.75u 0 0.25n uic
+let draw = -(i(Vdd) + i(Vl))
+let supply = -(v(vddh)*i(Vdd) + v(vddl)*i(Vl))
+meas tran idle_a avg draw from=0.75u to=1.25u
+meas tran obs_w avg supply from=1.75u to=3.75u
+let idle = idle_a*1e6
+let obs = obs_w*1e3
+echo "idle_ua = $&idle"
+echo "observe_mw = $&obs"
+.endc
+.end

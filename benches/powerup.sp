@@ -1,0 +1,93 @@
+* powerup.sp  channels stay open while vddl is absent
+
+.include spice/rt_top.sp
+.param tramp=1u lon=0 toff=1.5u tclk=1
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+* vddh ramps from zero in tramp; vddl is either absent or present until toff
+Vdd     vddh  0     pwl(0 0 {tramp} {vdd})
+Vl      vddl  0     pwl(0 {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
+
+* ------------------------------------------------------------------------------
+* Clock and requests: force in2 once vddl is there
+* ------------------------------------------------------------------------------
+* The clock period is 1 s while vddl is absent, so that its edges set no time points
+Vclk    ck    0     pulse(0 {vddl*lon} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+Rclk    ck    clk   1k
+Vrst    rs    0     pwl(0 0 200n 0 201n {vddl*lon})
+Rrst    rs    rst_n 1k
+Vreq    rq    0     pwl(0 0 300n 0 301n {vddl*lon})
+Robs    rq    obs_en 1k
+Rfrc    rq    force_en 1k
+Rsel0   sel0  0     1k
+Rsel1   rq    sel1  1k
+
+* ------------------------------------------------------------------------------
+* Inputs and tester
+* ------------------------------------------------------------------------------
+Vs0     s0    0     5.5
+Rs0     s0    in0   1k
+Vs1     s1    0     0.2
+Rs1     s1    in1   1k
+Vs2     s2    0     0.6
+Rs2     s2    in2   1k
+Vs3     s3    0     0.1
+Rs3     s3    in3   1k
+Cload   pad   0     30p
+Rload   pad   0     100k
+Vforce  fv    0     1.0
+Rforce  fv    pad   50
+
+Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
+
+.control
+set num_threads=1
+set filetype=binary
+save all
+
+* Fast ramp, vddl absent. Each run starts from zero (uic), so the first 50 ns
+* carry the inputs' own charging current and are left out.
+tran 1n 4u uic
+* Current between inputs: what flows in through one input and out through another
+let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
+let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
+let inter = -max(-inflow, -outflow)
+meas tran fast max inter from=50n to=4u
+let fast_ua = fast*1e6
+echo "inter_ua = $&fast_ua"
+write powerup_fast.raw
+
+* Slow ramp, vddl absent
+alterparam tramp=1m
+reset
+tran 100n 1.05m uic
+let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
+let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
+let inter = -max(-inflow, -outflow)
+meas tran slow max inter from=50n to=1.05m
+let slow_ua = slow*1e6
+echo "inter_ua = $&slow_ua"
+write powerup_slow.raw
+
+* vddl lost in force mode
+alterparam tramp=10n
+alterparam lon=1
+alterparam tclk=50n
+reset
+tran 0.5n 2.5u uic
+* Any current in an input other than the forced in2 would come through the bus
+let inter = max(max(abs(i(Vs0)), abs(i(Vs1))), abs(i(Vs3)))
+meas tran lost max inter from=1u to=2.5u
+let lost_ua = lost*1e6
+echo "inter_ua = $&lost_ua"
+meas tran held find i(Vs2) at=1.4u
+meas tran left find i(Vs2) at=2.5u
+let heldua = abs(held)*1e6
+let leftua = abs(left)*1e6
+echo "forced_before_loss_ua = $&heldua"
+echo "forced_after_loss_ua = $&leftua"
+write powerup_lost.raw
+.endc
+.end

@@ -1,0 +1,146 @@
+# ==============================================================================
+# settle.py  settling time of a waveform after a request
+# ==============================================================================
+
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure import MeasureError, spice_number
+from measure.raw import read_raw
+
+
+class SettleError(MeasureError):
+    pass
+
+
+@dataclass
+class Settling:
+    start: float
+    end: float
+    initial: float
+    final: float
+    time: float
+
+
+def _mean(t, v):
+    return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (t[-1] - t[0]))
+
+
+def settling_time(t, v, start, end, tol=2e-3, span=None):
+    """Time from start until v stays within tol of its final value.
+
+    The final value is the time-weighted mean of v over the last span of the
+    window (5 % of it by default).
+    """
+    t = np.asarray(t, dtype=np.float64)
+    v = np.asarray(v, dtype=np.float64)
+    if t.size < 2 or t.shape != v.shape:
+        raise SettleError("empty waveform or time and value of unequal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise SettleError("waveform holds NaN or infinite values")
+    if not end > start:
+        raise SettleError(f"window {start:g} to {end:g} s is empty")
+    if start < t[0] or end > t[-1]:
+        raise SettleError(f"window {start:g} to {end:g} s lies outside the data "
+                          f"({t[0]:g} to {t[-1]:g} s)")
+    if tol <= 0:
+        raise SettleError("tolerance must be positive")
+    if span is None:
+        span = 0.05 * (end - start)
+    if not 0 < span < end - start:
+        raise SettleError(f"final-value span {span:g} s does not fit the window")
+
+    # Window with interpolated ends
+    tail_start = end - span
+    inner = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[inner], [end]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(end, t, v)]))
+    in_tail = (t > tail_start) & (t < end)
+    if np.count_nonzero(in_tail) < 2:
+        raise SettleError(f"window too short, the final {span:g} s hold "
+                          f"{np.count_nonzero(in_tail)} samples")
+    tail_t = np.concatenate(([tail_start], t[in_tail], [end]))
+    tail_v = np.concatenate(([np.interp(tail_start, t, v)], v[in_tail], [np.interp(end, t, v)]))
+    final = _mean(tail_t, tail_v)
+
+    # Last exit from the band
+    outside = np.flatnonzero(np.abs(vw - final) > tol)
+    if outside.size == 0:
+        return Settling(start, end, vw[0], final, 0.0)
+    last = outside[-1]
+    if last == tw.size - 1:
+        raise SettleError(f"waveform never enters final {final:.6g} V +- {tol:g} V "
+                          f"in the window ending at {end:g} s")
+    edge = final + np.copysign(tol, vw[last] - final)
+    fraction = (vw[last] - edge) / (vw[last] - vw[last + 1])
+    crossing = tw[last] + fraction * (tw[last + 1] - tw[last])
+    if crossing > tail_start:
+        raise SettleError(f"waveform is still outside final {final:.6g} V +- {tol:g} V at "
+                          f"{crossing:g} s, inside the final-value span of the window "
+                          f"ending at {end:g} s")
+    return Settling(start, end, vw[0], final, crossing - start)
+
+
+def worst_settling(t, v, windows, tol=2e-3, span=None):
+    results = [settling_time(t, v, start, end, tol, span) for start, end in windows]
+    if not results:
+        raise SettleError("no window given")
+    return max(results, key=lambda result: result.time), results
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _window(text):
+    start, colon, end = text.partition(":")
+    if not colon:
+        raise argparse.ArgumentTypeError(f"window {text!r} is not START:END")
+    try:
+        return spice_number(start), spice_number(end)
+    except MeasureError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def _number(text):
+    try:
+        return spice_number(text)
+    except MeasureError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.settle",
+                                     description="Settling time of one vector of an ngspice raw file.")
+    parser.add_argument("--raw", required=True, help="raw file written by the bench")
+    parser.add_argument("--vector", required=True, help="vector name, v(pad) or pad")
+    parser.add_argument("--window", required=True, action="append", type=_window,
+                        metavar="T0:T1", help="request time and window end in s, repeatable")
+    parser.add_argument("--tol", type=_number, default=2e-3, help="band half-width in V")
+    parser.add_argument("--span", type=_number, default=None,
+                        help="final-value span in s (default 5%% of each window)")
+    args = parser.parse_args(argv)
+
+    try:
+        t, vectors = read_raw(args.raw)
+        name = args.vector.lower()
+        if name not in vectors:
+            raise SettleError(f"{args.raw}: no vector {args.vector!r}")
+        worst, results = worst_settling(t, vectors[name], args.window, args.tol, args.span)
+    except (MeasureError, OSError) as error:
+        print(f"settle: error: {error}", file=sys.stderr)
+        return 1
+
+    for index, result in enumerate(results, start=1):
+        print(f"window {index}: {result.start * 1e9:g} to {result.end * 1e9:g} ns, "
+              f"{result.initial:.6g} V to {result.final:.6g} V, "
+              f"settled after {result.time * 1e9:.4g} ns")
+    print(f"settle_ns = {worst.time * 1e9:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

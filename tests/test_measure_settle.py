@@ -1,0 +1,130 @@
+# ==============================================================================
+# test_measure_settle.py  settling time on waveforms with known answers
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.raw import write_raw  # noqa: E402
+from measure.settle import SettleError, main, settling_time, worst_settling  # noqa: E402
+
+TOL = 2e-3
+T = np.arange(0, 1.2e-6 + 1e-13, 0.1e-9)
+
+
+def step(t, start, low, high, tau):
+    return np.where(t < start, low, high + (low - high) * np.exp(-np.clip(t - start, 0, None) / tau))
+
+
+# ------------------------------------------------------------------------------
+# Single window
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("low, high", [(0.2, 1.4), (1.4, 0.2)])
+def test_exponential_step(low, high):
+    tau = 20e-9
+    v = step(T, 100e-9, low, high, tau)
+    result = settling_time(T, v, 100e-9, 900e-9, TOL)
+    assert result.final == pytest.approx(high, abs=1e-6)
+    assert result.time == pytest.approx(tau * np.log(1.2 / TOL), abs=0.2e-9)
+
+
+def test_last_exit_counts():
+    v = step(T, 100e-9, 0.2, 1.4, 20e-9)
+    v = v + np.where((T >= 400e-9) & (T <= 410e-9), 10e-3, 0.0)
+    result = settling_time(T, v, 100e-9, 900e-9, TOL)
+    assert result.time == pytest.approx(310e-9, abs=0.2e-9)
+
+
+def test_already_settled():
+    v = np.full(T.shape, 0.8)
+    assert settling_time(T, v, 100e-9, 900e-9, TOL).time == 0.0
+
+
+# ------------------------------------------------------------------------------
+# Worst of two windows
+# ------------------------------------------------------------------------------
+
+def two_steps(tau_up, tau_down):
+    up = step(T, 100e-9, 0.2, 1.4, tau_up)
+    return np.where(T < 600e-9, up, step(T, 600e-9, up[-1], 0.2, tau_down))
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_worst_window(tau_up, tau_down):
+    v = two_steps(tau_up, tau_down)
+    worst, results = worst_settling(T, v, [(100e-9, 550e-9), (600e-9, 1100e-9)], TOL)
+    assert [result.time for result in results] == pytest.approx(
+        [tau_up * np.log(1.2 / TOL), tau_down * np.log(1.2 / TOL)], abs=0.2e-9)
+    assert worst.time == pytest.approx(max(tau_up, tau_down) * np.log(1.2 / TOL), abs=0.2e-9)
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(10e-9, 30e-9), (30e-9, 10e-9)])
+def test_command_line(tmp_path, capsys, tau_up, tau_down):
+    path = tmp_path / "settle.raw"
+    write_raw(path, T, {"v(pad)": two_steps(tau_up, tau_down)})
+    code = main(["--raw", str(path), "--vector", "v(pad)", "--window", "100n:550n",
+                 "--window", "600e-9:1100e-9", "--tol", "2m"])
+    assert code == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert len(lines) == 1 and lines[0].startswith("settle_ns = ")
+    expected = max(tau_up, tau_down) * np.log(1.2 / TOL) * 1e9
+    assert float(lines[0].split("=")[1]) == pytest.approx(expected, abs=0.2)
+
+
+def test_module_entry_point(tmp_path):
+    path = tmp_path / "settle.raw"
+    write_raw(path, T, {"v(pad)": step(T, 100e-9, 0.2, 1.4, 20e-9)})
+    run = subprocess.run([sys.executable, "-m", "measure.settle", "--raw", str(path),
+                          "--vector", "pad", "--window", "100n:900n"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "settle_ns = 127." in run.stdout
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("waveform", [
+    step(T, 100e-9, 0.2, 1.4, 400e-9),
+    0.8 + 10e-3 * np.sin(2 * np.pi * 50e6 * T),
+])
+def test_never_settles(waveform):
+    with pytest.raises(SettleError):
+        settling_time(T, waveform, 100e-9, 900e-9, TOL)
+
+
+@pytest.mark.parametrize("t, v, start, end", [
+    (np.array([]), np.array([]), 0.0, 1e-9),
+    (T, np.where(T > 500e-9, np.nan, 0.2), 100e-9, 900e-9),
+    (T, np.full(T.shape, 0.2), 100e-9, 100.5e-9),
+    (T, np.full(T.shape, 0.2), 100e-9, 2e-6),
+    (T, np.full(T.shape, 0.2), 900e-9, 100e-9),
+])
+def test_bad_input(t, v, start, end):
+    with pytest.raises(SettleError):
+        settling_time(t, v, start, end, TOL)
+
+
+@pytest.mark.parametrize("content", [b"", b"Title: x\nFlags real\n", b"\x00\xff" * 40])
+def test_bad_raw_file(tmp_path, capsys, content):
+    path = tmp_path / "bad.raw"
+    path.write_bytes(content)
+    assert main(["--raw", str(path), "--vector", "v(pad)", "--window", "100n:900n"]) == 1
+    assert "settle_ns" not in capsys.readouterr().out
+
+
+def test_missing_vector_or_file(tmp_path):
+    path = tmp_path / "settle.raw"
+    write_raw(path, T, {"v(pad)": np.full(T.shape, 0.2)})
+    assert main(["--raw", str(path), "--vector", "v(out)", "--window", "100n:900n"]) == 1
+    assert main(["--raw", str(tmp_path / "absent.raw"), "--vector", "v(pad)",
+                 "--window", "100n:900n"]) == 1
