@@ -33,6 +33,9 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
 .control
 set num_threads=1
+* The operating point comes from a transient run with the supplies ramped over
+* 5 us (optran), because Newton's iterations on the core do not converge reliably
+optran 0 0 0 10n 20u 5u
 let worst = 1e12
 foreach level 0.1 0.8 1.5
   alterparam vin=$level

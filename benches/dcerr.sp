@@ -36,7 +36,9 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 .control
 set num_threads=1
 save v(pad) v(in0)
-tran 5n 4u uic
+* A 2 ns maximum step: with free steps a mismatch sample stopped with a timestep
+* too small while its latches settled during the supply ramp
+tran 5n 4u 0 2n uic
 let diff = v(pad) - v(in0)
 meas tran late avg diff from=3.5u to=4u
 meas tran drift pp diff from=3.5u to=4u

@@ -30,7 +30,8 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 .control
 set num_threads=1
 save i(Vs0)
-tran 5n 7u uic
+* A 2 ns maximum step, as in the dcerr bench
+tran 5n 7u 0 2n uic
 let draw = abs(i(Vs0))*1e6
 meas tran at_0v1 avg draw from=2.5u to=3u
 meas tran at_1v0 avg draw from=4.5u to=5u

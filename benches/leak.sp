@@ -19,6 +19,9 @@ Xpd     ibuf  ibuf  vddh  vddh  sg13_hv_pmos w=4u l=2u
 
 .control
 set num_threads=1
+* The operating point comes from a transient run with the supplies ramped over
+* 5 us (optran), because Newton's iterations on the core do not converge reliably
+optran 0 0 0 10n 20u 5u
 op
 let leak = abs(i(Vbus))*1e9
 echo "bus_na = $&leak"

@@ -1,4 +1,4 @@
-rein-tap buffer loop gain, loop broken at the feedback
+rein-tap buffer loop gain by injection at the feedback
 * ==============================================================================
 * loop.sp  buffer loop gain and phase margin into the pad
 * ==============================================================================
@@ -19,9 +19,7 @@ Venb     enb_s  0      0
 Ren      en_s   en     1k
 Renb     enb_s  en_b   1k
 Vfsw     fsw_s  0      0
-Vfswb    fswb_s 0      {vdd}
 Rfsw     fsw_s  fsw    1k
-Rfswb    fswb_s fsw_b  1k
 
 * ------------------------------------------------------------------------------
 * Circuit
@@ -29,24 +27,30 @@ Rfswb    fswb_s fsw_b  1k
 
 Xbias    vddh 0 ibuf ivmid rt_bias
 Rvmid    vddh   ivmid  100k
+* vmref only sets the off level of the force switch's PMOS gate here, so a
+* divider of the same ratio as rt_vmid's ladder stands in for it
+XRt      vddh   vmref  0      rppd w=0.5u l=209u
+XRb      vmref  0      0      rppd w=0.5u l=256u
 
 Vin      in_s   0      {vin}
 Rin      in_s   bus    1k
 Xbuf     vddh 0 bus inn outi en en_b ibuf rt_buffer
-Xpad     vddh 0 outi pad bus fsw fsw_b rt_pad
+Xpad     vddh 0 vmref outi pad bus fsw rt_pad
 
 * tester
 Cpad     pad    0      30p
 Rpad     pad    0      100k
 
-* The inductor closes the loop at DC only and the capacitor injects the test
-* signal at inn, so above a few hertz the loop is open at the feedback.
-Lbreak   outi   inn    1e9
-Cbreak   inn    inj    1
-Vinj     inj    0      dc 0 ac 1
+* Voltage injection in series with the feedback. The loop stays closed at DC,
+* and since outi drives only inn's gate the injection point is not loaded, so
+* -v(outi)/v(inn) is the loop gain.
+Vinj     inn    outi   dc 0 ac 1
 
 .control
 set num_threads=1
+* The operating point comes from a transient run with the supply ramped over
+* 5 us (optran), because Newton's iterations on the buffer do not converge reliably
+optran 0 0 0 10n 20u 5u
 let worst_pm = 1000
 let worst_ugf = 1e12
 foreach level 0.1 0.8 1.5

@@ -18,7 +18,7 @@ Rch     lg    chon  1k
 * ------------------------------------------------------------------------------
 * Level shifter with its buffer-enable load
 * ------------------------------------------------------------------------------
-Xls     lsin  out   outb  vddh vddl 0 rt_ls
+Xls     lsin  out   outb  vddh vddl vmref 0 rt_ls
 * Force-switch gates and buffer enable, about 0.3 pF in all
 XCo     out   0     cparasitic c=300f
 XCob    outb  0     cparasitic c=300f

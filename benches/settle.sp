@@ -40,10 +40,10 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 .control
 set num_threads=1
 set filetype=binary
-save v(pad) v(sel0)
+save all
 * A 0.25 ns maximum step: with free steps the run can stop with 'timestep too
 * small' at the edge where the buffer is enabled
 tran 0.2n 3.3u 0 0.25n uic
-write settle.raw v(pad) v(sel0)
+write settle.raw
 .endc
 .end

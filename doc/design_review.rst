@@ -158,3 +158,24 @@ average and the decoupling covers each dip, so the pull-up was halved to 50 uA.
 **Power-up bench run time.** The first power-up run took over six minutes, because the
 clock source, at zero amplitude while vddl is absent, still set a time point at every
 edge through the 1 ms ramp. The clock period is now 1 s in the runs without vddl.
+
+**Bus kicked below ground in the dead time.** A settle run at ff_hot with every node
+saved showed the floating bus at -0.39 V after a channel turned off, with the force
+switch's PMOS gate at vddh, so that oxide saw 4.0 V in normal switching. The G2
+pull-down was 8/0.6 um and G2 fell in a few nanoseconds, so M2's channel charge went to
+the floating bus. The pull-down is now 3/0.6 um with its cascode and G2 falls in about
+20 ns, the G1 pull-down is 8/0.5 um, and the force PMOS's gate is off at vmref from an
+inverter inside rt_pad. A stress row on the settle bench (switching_stress) now covers
+switching.
+
+**Latch node below ground when a channel is deselected.** The same run showed a channel
+latch node at about -0.3 V for about 1 ns as its logic input fell, through the
+pull-down's gate-drain overlap, so the latch PMOS saw 3.9 V. NMOS cascodes at vmref now
+protect the pull-downs but not the PMOS. This case is open (switching_stress, attempt 1).
+
+**Loop bench with the mid-rail generator.** Adding rt_vmid to the loop bench made its
+operating point fail at ss_cold, and the transient fallback left the 1 GH and 1 F loop
+break unsettled (loop gain -180 dB). The loop is now closed at DC and opened by a voltage
+source in series with the feedback, where outi drives only a gate, and the operating
+point comes from a supply ramp. A rppd divider of the ladder's ratio stands in for
+vmref in that bench.

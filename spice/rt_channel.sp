@@ -30,9 +30,11 @@ XPg2c   g2    vmref x2    vddh  sg13_hv_pmos w=40u l=0.5u ng=4
 * Parks x2 at vmid while deselected so that the cascode is held off with zero Vsg
 XNx2    x2    swb   vmid  vss   sg13_hv_nmos w=1u l=0.6u
 * NMOS cascode at vmref, because G2 of a selected channel is kicked above vddh
-* through M2 while the pull-down's gate sits at vss
-XNg2c   g2    vmref ng2   vss   sg13_hv_nmos w=8u l=0.6u
-XNg2    ng2   noff  vss   vss   sg13_hv_nmos w=8u l=0.6u
+* through M2 while the pull-down's gate sits at vss. Narrow, so that G2 falls in
+* about 20 ns and M2's channel charge drains back to the input, not onto the
+* floating bus.
+XNg2c   g2    vmref ng2   vss   sg13_hv_nmos w=3u l=0.6u
+XNg2    ng2   noff  vss   vss   sg13_hv_nmos w=3u l=0.6u
 
 * ------------------------------------------------------------------------------
 * G1 drive
@@ -40,8 +42,8 @@ XNg2    ng2   noff  vss   vss   sg13_hv_nmos w=8u l=0.6u
 XPg1    x1    swb   vddh  vddh  sg13_hv_pmos w=20u l=0.5u ng=2
 XPg1c   g1    vmref x1    vddh  sg13_hv_pmos w=40u l=0.5u ng=4
 XNx1    x1    swb   vmid  vss   sg13_hv_nmos w=1u l=0.6u
-* Returns G1 to vmid; sized for the gate charge that M1 draws on a falling edge
-XPg1dn  g1    g2    vmid  vddh  sg13_hv_pmos w=20u l=0.5u ng=2
+* Returns G1 to vmid, slowly enough that M1's charge drains to the input
+XPg1dn  g1    g2    vmid  vddh  sg13_hv_pmos w=8u l=0.5u
 
 * ------------------------------------------------------------------------------
 * Off-level drivers
@@ -59,9 +61,13 @@ XNnoff  noff  b     vss   vss   sg13_hv_nmos w=1u l=0.6u
 * ------------------------------------------------------------------------------
 XPla    a     b     vddh  vddh  sg13_hv_pmos w=0.5u l=2u
 XPlb    b     a     vddh  vddh  sg13_hv_pmos w=0.5u l=2u
+* Cascodes at vmref keep the logic-gated pull-downs off the full vddh, since
+* their gates dip below ground when vddl collapses
+XNlac   a     vmref na    vss   sg13_hv_nmos w=6u l=0.6u
+XNlbc   b     vmref nb    vss   sg13_hv_nmos w=6u l=0.6u
 * Only 0.3 V of overdrive at ss_cold and vddl 1.08 V, so the pull-downs are wide
-XNla    a     on    vss   vss   sg13_hv_nmos w=6u l=0.6u
-XNlb    b     onb   vss   vss   sg13_hv_nmos w=6u l=0.6u
+XNla    na    on    vss   vss   sg13_hv_nmos w=6u l=0.6u
+XNlb    nb    onb   vss   vss   sg13_hv_nmos w=6u l=0.6u
 
 * ------------------------------------------------------------------------------
 * Off state without vddl
@@ -69,7 +75,7 @@ XNlb    b     onb   vss   vss   sg13_hv_nmos w=6u l=0.6u
 * p rises with vddh while vddl is below about 0.7 V and holds the latch off
 XPdet   p     vss   vddh  vddh  sg13_hv_pmos w=0.3u l=20u
 XNdet   p     vddl  vss   vss   sg13_hv_nmos w=1u l=0.6u
-XNhold  b     p     vss   vss   sg13_hv_nmos w=2u l=0.6u
+XNhold  nb    p     vss   vss   sg13_hv_nmos w=2u l=0.6u
 
 * ------------------------------------------------------------------------------
 * Logic-side inverter

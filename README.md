@@ -23,11 +23,36 @@ bias, so that a deselected input can swing from 0 to 5.5 V while no device sees 
 
 ## Results
 
-The table below gives the figures of the schematic, from `signoff run signoff/reintap.toml`
-in CI (transistors, kit models, estimated wire loads). Nothing is drawn or extracted yet,
-so no figure comes from an extracted layout. Limits are the specification's.
+The table below gives the worst figure of each row over the four corners (tt, ss_cold,
+ss_hot and ff_hot) and every level the row names. Every figure comes from the schematic
+(transistors with the kit's models, junction areas and estimated wire loads), from
+`signoff run signoff/reintap.toml` on this tree, except the DC error and the whole-IP
+pad error, which come from `signoff sim` runs of the dcerr and function benches at each
+corner. Nothing is drawn or extracted yet, so no figure comes from an extracted layout,
+although the specification asks for extracted transistors in the bandwidth and phase
+margin rows. Limits are the specification's, and rows marked own row are the project's.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Observe bandwidth, input to pad (lowest of 0.1, 0.8, 1.5 V) | at least 15 MHz | 19.1 MHz | ss_hot | met |
+| Settling after a select change, dead time included | at most 400 ns | 334 ns | ss_cold | met |
+| DC error before trim, mean and 3 sigma over 30 samples | within 12 mV | -5.8 mV | ff_hot, 1.5 V | met |
+| Off-state disturbance at the pad | at most 5 mV | 0.32 mV | ff_hot, 3.6 V | met |
+| Off-state device stress (reported to 1 mV) | at most 3.6 V | 3.600 V | vddh 3.6 V, every corner | met |
+| Force resistance, pad to node | at most 400 Ohm | 292 Ohm | ss_hot | met |
+| Buffer phase margin (lowest of 0.1, 0.8, 1.5 V) | at least 55 deg | 58.8 deg | ff_hot | met |
+| Observe power | at most 7 mW | 4.28 mW | tt | met |
+| Mid-rail | 1.9 to 2.6 V | 2.03 to 2.52 V | all corners | met |
+| Whole IP with its sequencer, worst pad error | at most 12 mV | 1.63 mV | ss_hot | met |
+| Bandwidth (stretch) | at least 25 MHz | 19.1 MHz | ss_hot | missed, stretch |
+| Bus leakage at 125 C (stretch) | at most 1 nA | 0.003 nA | ff_hot | met, stretch |
+| Idle current (own row) | at most 150 uA | 117 uA | ff_hot | met |
+| Deselected input current (own row) | at most 1 uA | 0.83 uA | ff_hot | met |
+| Level-shifter flip (own row) | at most 20 ns | 10.6 ns | ss_hot, 3.0 V | met |
+| Current between inputs at power-up (own row) | at most 5 uA | 4.4 uA | tt, sample 4 | met |
+| Device stress at power-up and vddl loss (own row) | at most 3.6 V | 3.634 V | ff_hot | missed, pending |
+| Device stress while switching channels (own row) | at most 3.6 V | 3.896 V | ff_hot | missed, pending |
+| Sequencer testbench failures and unknown outputs after reset | 0 | 0 | Icarus | met |
 
 Figures still unmet, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints.
