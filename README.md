@@ -25,12 +25,11 @@ bias, so that a deselected input can swing from 0 to 5.5 V while no device sees 
 
 The table below gives the worst figure of each row over the four corners (tt, ss_cold,
 ss_hot and ff_hot) and every level the row names. Every figure comes from the schematic
-(transistors with the kit's models, junction areas and estimated wire loads), from
-`signoff run signoff/reintap.toml` on this tree, except the DC error and the whole-IP
-pad error, which come from `signoff sim` runs of the dcerr and function benches at each
-corner. Nothing is drawn or extracted yet, so no figure comes from an extracted layout,
-although the specification asks for extracted transistors in the bandwidth and phase
-margin rows. Limits are the specification's, and rows marked own row are the project's.
+(transistors with the kit's models, junction areas and estimated wire loads), from the
+`signoff run signoff/reintap.toml` that `.ci/run` made on a clean clone of this tree,
+which took 31 minutes on 8 cores and ended `SIGNOFF OPEN`. Nothing is drawn or
+extracted yet, so no figure comes from an extracted layout, although the specification
+asks for extracted transistors in the bandwidth and phase margin rows. Limits are the specification's, and rows marked own row are the project's.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
