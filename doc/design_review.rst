@@ -179,3 +179,13 @@ break unsettled (loop gain -180 dB). The loop is now closed at DC and opened by 
 source in series with the feedback, where outi drives only a gate, and the operating
 point comes from a supply ramp. A rppd divider of the ladder's ratio stands in for
 vmref in that bench.
+
+**Mid-rail start-up after a fast vddh ramp.** With 50 uA into 29 pF, vmid reaches its
+level about 1.4 us after a 1 us vddh ramp. A deselected input already at 5.5 V puts
+4.0 V across M1 until then (powerup bench, tt). The powerup_stress row therefore starts
+2 us after the ramp, and the datasheet will require inputs to stay below 3.6 V until
+vmid has settled. A start-up boost for vmid would remove the wait and is not built.
+
+**dcerr sample stopped.** One mismatch sample at ss_cold and 0.1 V stopped with a
+timestep too small while its latches settled during the supply ramp. The dcerr and
+deselect benches now limit the step to 2 ns.
