@@ -71,8 +71,8 @@ Row names in the last column are rows of ``signoff/reintap.toml``.
      - The buffer pair's well connection trades headroom at 1.5 V against saturation at
        0.1 V.
      - moderate
-     - The well is tied to vddh. At ss_cold and 1.5 V the tail keeps 0.39 V, and at 0.1 V
-       the pair keeps 0.84 V.
+     - The well is tied to vddh. In block runs of the buffer's schematic at ss_cold, the
+       tail keeps 0.39 V at 1.5 V and the pair keeps 0.84 V at 0.1 V.
      - dcerr bench at 0.1, 0.8 and 1.5 V at every corner with mismatch (dc_error)
    * - R9
      - The thick oxide is rated 3.3 V from gate to source at 27 C, while a selected M2
@@ -105,7 +105,9 @@ Row names in the last column are rows of ``signoff/reintap.toml``.
 2. Failures met during design
 =============================
 
-Each entry gives what was seen, its cause and its fix.
+Each entry gives what was seen, its cause and its fix. Every figure here comes from a
+schematic simulation, a ``signoff sim`` run of the bench named or a block run of the
+schematic, since nothing is drawn yet.
 
 **Operating point of rt_core.** A plain ``.op`` of the whole core ended with every node
 at NaN in about half of the mismatch samples. Whether it converged changed even when a
