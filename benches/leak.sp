@@ -20,8 +20,8 @@ Xpd     ibuf  ibuf  vddh  vddh  sg13_hv_pmos w=4u l=2u
 .control
 set num_threads=1
 * The operating point comes from a transient run with the supplies ramped over
-* 5 us (optran), as in the ac bench, since Newton's iterations on the channel,
-* mid-rail and bias do not converge reliably either
+* 5 us (optran), as in the ac bench, where Newton's iterations on the core did
+* not converge reliably
 optran 0 0 0 10n 20u 5u
 op
 let leak = abs(i(Vbus))*1e9
