@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass
 
@@ -29,11 +30,13 @@ def _mean(t, v):
     return float(np.sum(np.diff(t) * (v[1:] + v[:-1])) / 2 / (t[-1] - t[0]))
 
 
-def settling_time(t, v, start, end, tol=2e-3, span=None):
+def settling_time(t, v, start, end, tol=2e-3, span=None, target=None):
     """Time from start until v stays within tol of its final value.
 
     The final value is the time-weighted mean of v over the last span of the
-    window (5 % of it by default).
+    window (5 % of it by default), or target where one is given, such as the
+    level before a disturbance. Either way v must be inside the band before
+    that last span begins.
     """
     t = np.asarray(t, dtype=np.float64)
     v = np.asarray(v, dtype=np.float64)
@@ -64,7 +67,9 @@ def settling_time(t, v, start, end, tol=2e-3, span=None):
                           f"{np.count_nonzero(in_tail)} samples")
     tail_t = np.concatenate(([tail_start], t[in_tail], [end]))
     tail_v = np.concatenate(([np.interp(tail_start, t, v)], v[in_tail], [np.interp(end, t, v)]))
-    final = _mean(tail_t, tail_v)
+    final = _mean(tail_t, tail_v) if target is None else float(target)
+    if not np.isfinite(final):
+        raise SettleError("target level is not a finite number")
 
     # Last exit from the band
     outside = np.flatnonzero(np.abs(vw - final) > tol)
@@ -84,8 +89,22 @@ def settling_time(t, v, start, end, tol=2e-3, span=None):
     return Settling(start, end, vw[0], final, crossing - start)
 
 
-def worst_settling(t, v, windows, tol=2e-3, span=None):
-    results = [settling_time(t, v, start, end, tol, span) for start, end in windows]
+def mean_level(t, v, start, end):
+    """Time-weighted mean of v from start to end, the ends interpolated."""
+    t = np.asarray(t, dtype=np.float64)
+    v = np.asarray(v, dtype=np.float64)
+    if not end > start or start < t[0] or end > t[-1]:
+        raise SettleError(f"level window {start:g} to {end:g} s is empty or outside the data")
+    inner = (t > start) & (t < end)
+    tw = np.concatenate(([start], t[inner], [end]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(end, t, v)]))
+    if not np.all(np.isfinite(vw)):
+        raise SettleError("waveform holds NaN or infinite values")
+    return _mean(tw, vw)
+
+
+def worst_settling(t, v, windows, tol=2e-3, span=None, target=None):
+    results = [settling_time(t, v, start, end, tol, span, target) for start, end in windows]
     if not results:
         raise SettleError("no window given")
     return max(results, key=lambda result: result.time), results
@@ -122,14 +141,21 @@ def main(argv=None):
     parser.add_argument("--tol", type=_number, default=2e-3, help="band half-width in V")
     parser.add_argument("--span", type=_number, default=None,
                         help="final-value span in s (default 5%% of each window)")
+    parser.add_argument("--level", type=_window, default=None, metavar="T0:T1",
+                        help="settle to the mean over this time instead of each window's end")
+    parser.add_argument("--name", default="settle_ns", help="figure printed")
     args = parser.parse_args(argv)
 
     try:
         t, vectors = read_raw(args.raw)
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", args.name):
+            raise SettleError(f"figure name {args.name!r} is not a plain lower-case name")
         name = args.vector.lower()
         if name not in vectors:
             raise SettleError(f"{args.raw}: no vector {args.vector!r}")
-        worst, results = worst_settling(t, vectors[name], args.window, args.tol, args.span)
+        target = None if args.level is None else mean_level(t, vectors[name], *args.level)
+        worst, results = worst_settling(t, vectors[name], args.window, args.tol, args.span,
+                                        target)
     except (MeasureError, OSError) as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
@@ -138,7 +164,7 @@ def main(argv=None):
         print(f"window {index}: {result.start * 1e9:g} to {result.end * 1e9:g} ns, "
               f"{result.initial:.6g} V to {result.final:.6g} V, "
               f"settled after {result.time * 1e9:.4g} ns")
-    print(f"settle_ns = {worst.time * 1e9:.6g}")
+    print(f"{args.name} = {worst.time * 1e9:.6g}")
     return 0
 
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.raw import write_raw  # noqa: E402
-from measure.settle import SettleError, main, settling_time, worst_settling  # noqa: E402
+from measure.settle import SettleError, main, mean_level, settling_time, worst_settling  # noqa: E402
 
 TOL = 2e-3
 T = np.arange(0, 1.2e-6 + 1e-13, 0.1e-9)
@@ -128,3 +128,52 @@ def test_missing_vector_or_file(tmp_path):
     assert main(["--raw", str(path), "--vector", "v(out)", "--window", "100n:900n"]) == 1
     assert main(["--raw", str(tmp_path / "absent.raw"), "--vector", "v(pad)",
                  "--window", "100n:900n"]) == 1
+
+
+# ------------------------------------------------------------------------------
+# Return to an earlier level
+# ------------------------------------------------------------------------------
+
+def dip(t, start, level, depth, tau, final):
+    """level until start, then a drop of depth that recovers to final with tau."""
+    after = final - (final - (level - depth)) * np.exp(-np.clip(t - start, 0, None) / tau)
+    return np.where(t < start, level, after)
+
+
+def test_return_to_earlier_level():
+    v = dip(T, 300e-9, 0.8, 0.3, 20e-9, 0.8)
+    target = mean_level(T, v, 100e-9, 290e-9)
+    assert target == pytest.approx(0.8, abs=1e-9)
+    result = settling_time(T, v, 300e-9, 1100e-9, TOL, target=target)
+    assert result.time == pytest.approx(20e-9 * np.log(0.3 / TOL), abs=0.2e-9)
+
+
+def test_return_misses_earlier_level():
+    # Recovers to 5 mV above where it was: settled to its own end, never back
+    v = dip(T, 300e-9, 0.8, 0.3, 20e-9, 0.805)
+    assert settling_time(T, v, 300e-9, 1100e-9, TOL).time > 0
+    with pytest.raises(SettleError):
+        settling_time(T, v, 300e-9, 1100e-9, TOL, target=mean_level(T, v, 100e-9, 290e-9))
+
+
+def test_return_command_line(tmp_path, capsys):
+    path = tmp_path / "modes.raw"
+    write_raw(path, T, {"v(pad)": dip(T, 300e-9, 0.8, 0.3, 40e-9, 0.8)})
+    code = main(["--raw", str(path), "--vector", "pad", "--window", "300n:1100n",
+                 "--level", "100n:290n", "--name", "return_ns"])
+    assert code == 0
+    lines = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert len(lines) == 1 and lines[0].startswith("return_ns = ")
+    assert float(lines[0].split("=")[1]) == pytest.approx(40 * np.log(0.3 / TOL), abs=0.2)
+
+
+@pytest.mark.parametrize("options", [
+    ["--level", "100n:2000n"],
+    ["--level", "290n:100n"],
+    ["--name", "Return time"],
+])
+def test_bad_return_options(tmp_path, capsys, options):
+    path = tmp_path / "modes.raw"
+    write_raw(path, T, {"v(pad)": dip(T, 300e-9, 0.8, 0.3, 20e-9, 0.8)})
+    assert main(["--raw", str(path), "--vector", "pad", "--window", "300n:1100n"] + options) == 1
+    assert " = " not in capsys.readouterr().out
