@@ -10,4 +10,19 @@ Xseq    clk   rst_n sel0  sel1  obs_en force_en ch_on0 ch_on1 ch_on2 ch_on3 buf_
 + vddl  vss   rt_seq
 Xcore   in0   in1   in2   in3   pad   ch_on0 ch_on1 ch_on2 ch_on3 buf_en force_on
 + vddh  vddl  vss   rt_core
+
+* Estimated wire loads: logic inputs from the chip's controller, about 100 um,
+* and the sequencer's outputs to the level shifters, about 50 um
+XCwclk  clk      vss   cparasitic c=20f
+XCwrst  rst_n    vss   cparasitic c=20f
+XCwsel0 sel0     vss   cparasitic c=20f
+XCwsel1 sel1     vss   cparasitic c=20f
+XCwobs  obs_en   vss   cparasitic c=20f
+XCwfrc  force_en vss   cparasitic c=20f
+XCwch0  ch_on0   vss   cparasitic c=10f
+XCwch1  ch_on1   vss   cparasitic c=10f
+XCwch2  ch_on2   vss   cparasitic c=10f
+XCwch3  ch_on3   vss   cparasitic c=10f
+XCwbuf  buf_en   vss   cparasitic c=10f
+XCwfon  force_on vss   cparasitic c=10f
 .ends rt_top
