@@ -22,13 +22,13 @@ Rsel1   sel1  0     1k
 * ------------------------------------------------------------------------------
 * Node and tester
 * ------------------------------------------------------------------------------
-* Levels 0.1, 0.8 and 1.5 V from 0.6, 1.5 and 2.4 us; at each, 300 ns quiet,
-* then 300 ns of +100 uA and 300 ns of -100 uA into in0
-Vs0     s0    0     pwl(0 0.1 1.5u 0.1 1.51u 0.8 2.4u 0.8 2.41u 1.5)
+* Levels 0.1, 0.8 and 1.5 V from 0.6, 1.05 and 1.5 us; at each, 150 ns quiet,
+* then 150 ns of +100 uA and 150 ns of -100 uA into in0
+Vs0     s0    0     pwl(0 0.1 1.05u 0.1 1.06u 0.8 1.5u 0.8 1.51u 1.5)
 Rs0     s0    in0   1k
-Iinj    0     in0   pwl(0 0 0.9u 0 0.91u 100u 1.2u 100u 1.21u -100u 1.5u -100u 1.51u 0
-+ 1.8u 0 1.81u 100u 2.1u 100u 2.11u -100u 2.4u -100u 2.41u 0
-+ 2.7u 0 2.71u 100u 3.0u 100u 3.01u -100u 3.3u -100u)
+Iinj    0     in0   pwl(0 0 0.75u 0 0.76u 100u 0.9u 100u 0.91u -100u 1.05u -100u 1.06u 0
++ 1.2u 0 1.21u 100u 1.35u 100u 1.36u -100u 1.5u -100u 1.51u 0
++ 1.65u 0 1.66u 100u 1.8u 100u 1.81u -100u 1.95u -100u)
 Vs1     s1    0     0.1
 Rs1     s1    in1   1k
 Vs2     s2    0     0.1
@@ -37,7 +37,7 @@ Vs3     s3    0     0.1
 Rs3     s3    in3   1k
 Cload   pad   0     30p
 Rload   pad   0     100k
-Vforce  fv    0     pwl(0 0.1 1.5u 0.1 1.51u 0.8 2.4u 0.8 2.41u 1.5)
+Vforce  fv    0     pwl(0 0.1 1.05u 0.1 1.06u 0.8 1.5u 0.8 1.51u 1.5)
 Rforce  fv    fr    50
 Srelay  fr    pad   rl    0     relay
 Vrelay  rl    0     pwl(0 0 0.6u 0 0.61u 1)
@@ -49,14 +49,12 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-* A 0.25 ns maximum step: with free steps the run can stop with 'timestep too
-* small' at the edge where the buffer is enabled
-tran 0.5n 3.3u 0 0.25n uic
+tran 2n 1.95u uic
 let drop = v(pad) - v(in0)
 let worst = 0
-foreach start 0.6 1.5 2.4
-  let tp = ($start + 0.59)*1e-6
-  let tn = ($start + 0.89)*1e-6
+foreach start 0.6 1.05 1.5
+  let tp = ($start + 0.29)*1e-6
+  let tn = ($start + 0.44)*1e-6
   meas tran dp find drop at=$&tp
   meas tran dn find drop at=$&tn
   meas tran ip find i(Vforce) at=$&tp
