@@ -16,8 +16,9 @@ Rrst    rs    rst_n 1k
 Vobs    ob    0     pwl(0 0 300n 0 301n {vddl})
 Robs    ob    obs_en 1k
 Rfrc    force_en 0  1k
-* sel0 requests in1 at 1.3 us and in0 again at 2.3 us
-Vsel0   sa    0     pwl(0 0 1.3u 0 1.301u {vddl} 2.3u {vddl} 2.301u 0)
+* sel0 requests in1 at 0.778 us and in0 again at 1.378 us, each 2 ns after a
+* rising clock edge, so that registration waits almost a whole period
+Vsel0   sa    0     pwl(0 0 0.778u 0 0.779u {vddl} 1.378u {vddl} 1.379u 0)
 Rsel0   sa    sel0  1k
 Rsel1   sel1  0     1k
 
@@ -41,9 +42,15 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-* A 0.25 ns maximum step: with free steps the run can stop with 'timestep too
-* small' at the edge where the buffer is enabled
-tran 0.2n 3.3u 0 0.25n uic
+tran 2n 1.978u uic
+meas tran top max v(pad) from=0.778u to=1.978u
+meas tran bottom min v(pad) from=0.778u to=1.978u
+meas tran high find v(in1) at=1.37u
+meas tran low find v(in0) at=1.97u
+let outside = max(max(top - high, low - bottom), 0)*1000
+echo "excursion_mv = $&outside"
+meas tran bus_low min v(xdut.xcore.bus) from=0.778u to=1.978u
+meas tran bus_high max v(xdut.xcore.bus) from=0.778u to=1.978u
 write settle.raw
 .endc
 .end
