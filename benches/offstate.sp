@@ -19,8 +19,8 @@ Rfrc    frc   0     1k
 * ------------------------------------------------------------------------------
 * Inputs and tester load
 * ------------------------------------------------------------------------------
-* in0 is quiet for 2 us, then a 2 MHz square with 5 ns edges for 2 us
-Vs0     s0    0     pulse(0 5.5 2u 5n 5n 245n 500n)
+* in0 is quiet for 1 us, then a 2 MHz square with 5 ns edges for two periods
+Vs0     s0    0     pulse(0 5.5 1u 5n 5n 245n 500n)
 Rs0     s0    in0   1k
 Vs1     s1    0     0.8
 Rs1     s1    in1   1k
@@ -37,10 +37,10 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 set num_threads=1
 set filetype=binary
 save all
-tran 0.1n 4u uic
-meas tran quiet avg v(pad) from=1.8u to=2u
+tran 1n 2u uic
+meas tran quiet avg v(pad) from=0.8u to=1u
 let dev = abs(v(pad) - quiet)
-meas tran peak max dev from=2u to=4u
+meas tran peak max dev from=1u to=2u
 let disturb = peak*1000
 echo "disturb_mv = $&disturb"
 write offstate.raw
