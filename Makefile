@@ -10,7 +10,7 @@ PYTHON ?= python3
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth sim stress mc logic test signoff clean
+.PHONY: all synth sim stress mc crossed logic test signoff clean
 
 all: synth
 
@@ -33,6 +33,9 @@ stress: synth
 
 mc: synth
 	signoff sim $(CONFIG) dcerr --corner $(CORNER) --samples 30 --at vin=0.1,0.8,1.5
+
+crossed: synth
+	bash scripts/crossed.sh
 
 logic:
 	sh scripts/logic_bench.sh
