@@ -13,8 +13,8 @@ Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
 Rclk    ck    clk   1k
 Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
 Rrst    rs    rst_n 1k
-* Idle until 1.25 us, then in0 is observed
-Vobs    ob    0     pwl(0 0 1.25u 0 1.251u {vddl})
+* Idle until 0.8 us, then in0 is observed
+Vobs    ob    0     pwl(0 0 0.8u 0 0.801u {vddl})
 Robs    ob    obs_en 1k
 Rfrc    force_en 0  1k
 Rsel0   sel0  0     1k
@@ -39,13 +39,11 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 .control
 set num_threads=1
 save i(Vdd) i(Vl) v(vddh) v(vddl) v(pad)
-* A 0.25 ns maximum step: with free steps the run can stop with 'timestep too
-* small' at the edge where the buffer is enabled
-tran 0.5n 3.75u 0 0.25n uic
+tran 2n 2.3u uic
 let draw = -(i(Vdd) + i(Vl))
 let supply = -(v(vddh)*i(Vdd) + v(vddl)*i(Vl))
-meas tran idle_a avg draw from=0.75u to=1.25u
-meas tran obs_w avg supply from=1.75u to=3.75u
+meas tran idle_a avg draw from=0.5u to=0.8u
+meas tran obs_w avg supply from=1.3u to=2.3u
 let idle = idle_a*1e6
 let obs = obs_w*1e3
 echo "idle_ua = $&idle"
