@@ -18,7 +18,7 @@ XMS2   pb    en    vddh  vddh  sg13_hv_pmos w=0.5u l=2u   ng=1    ; only holds p
 
 * cascode bias
 XMB1   vcn   pb    vddh  vddh  sg13_hv_pmos w=10u  l=1u   ng=2   ; one unit, 20 uA
-XMB2   vcn   vcn   sb    vss   sg13_hv_nmos w=120u l=2u   ng=6   ; density of XM3C so vcn tracks its gate
+XMB2   vcn   vcn   sb    vss   sg13_hv_nmos w=80u  l=2u   ng=4   ; density of XM3C so vcn tracks its gate
 XRB    sb    vss   vss   rppd  w=1u   l=46u                      ; 12 kOhm, 0.24 V on the bottom mirror
 
 * ------------------------------------------------------------------------------
@@ -26,7 +26,7 @@ XRB    sb    vss   vss   rppd  w=1u   l=46u                      ; 12 kOhm, 0.24
 * ------------------------------------------------------------------------------
 
 * tail
-XMT    tail  pb    vddh  vddh  sg13_hv_pmos w=80u  l=1u   ng=16  ; eight units, 160 uA
+XMT    tail  pb    vddh  vddh  sg13_hv_pmos w=120u l=1u   ng=24  ; twelve units, 240 uA, in step with XCC
 
 * The pair's well is tied to vddh. Body effect lifts its threshold near 0.1 V and
 * keeps it saturated there, and costs little at 1.5 V where the source is near vddh.
@@ -51,8 +51,11 @@ XM5    out   x     vss   vss   sg13_hv_nmos w=3000u l=0.6u ng=150 ; 1 mA at 0.3 
 XM6    out   pb    vddh  vddh  sg13_hv_pmos w=500u l=1u   ng=100 ; fifty units, 1 mA for 20 V/us at the pad
 
 * compensation
-XRZ    x     xc    vss   rppd  w=2u   l=26u                      ; 3.4 kOhm, zero just above the crossover
-XCC    xc    out   cap_cmim w=35u l=35u                          ; 1.8 pF
+* XCC is made large against XM5's gate so that the output pole is split well
+* clear of the crossover. The tail grows with it to hold gm1/Cc, and so the
+* bandwidth and slew rate, and XRZ keeps the zero near the crossover.
+XRZ    x     xc    vss   rppd  w=2u   l=20u                      ; 2.6 kOhm, zero near the crossover
+XCC    xc    out   cap_cmim w=41u l=41u                          ; 2.5 pF
 
 * disable clamp
 XMS3   x     en_b  vss   vss   sg13_hv_nmos w=2u   l=0.6u ng=1    ; holds XM5 off while disabled
