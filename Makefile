@@ -7,10 +7,16 @@ CORNER ?= tt
 TEMP   ?=
 BENCH  ?= function
 PYTHON ?= python3
+DRAWN  ?= rt_buffer
+
+# KLayout's Python runs the layout scripts and the kit's DRC deck
+KLAYOUT_PY ?= $(PYTHON_EXE)
+KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT_TMP  = build/layout/tmp
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth sim stress mc logic test signoff clean
+.PHONY: all synth sim stress mc logic layout drc lvs extract png test signoff clean
 
 all: synth
 
@@ -36,6 +42,32 @@ mc: synth
 
 logic:
 	sh scripts/logic_bench.sh
+
+# ------------------------------------------------------------------------------
+# Drawn blocks
+# ------------------------------------------------------------------------------
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# Each PCell process gets its own TMPDIR, because the kit's library writes there
+build/layout/%.gds: layout/%.py
+	mkdir -p $(LAYOUT_TMP)
+	TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PY) $<
+
+drc: layout
+	for cell in $(DRAWN); do \
+	  TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PY) $(KIT_KLAYOUT)/tech/drc/run_drc.py \
+	    --path=build/layout/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
+	    --mp=1 --density_thr=1 --no_density || exit 1; \
+	done
+
+lvs: layout
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs || exit 1; done
+
+extract: layout
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
+
+png: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PY) scripts/layout_png.py $$cell || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
