@@ -37,16 +37,21 @@ set num_threads=1
 * 5 us (optran), because Newton's iterations on the core do not converge reliably
 optran 0 0 0 10n 20u 5u
 let worst = 1e12
+let flattest = 1e12
 foreach level 0.1 0.8 1.5
   alterparam vin=$level
   reset
   ac dec 40 10k 1g
   let gain = db(v(pad)/v(src))
-  let rel = gain - gain[0]
+  let low = gain[0]
+  let rel = gain - low
   meas ac f3 when rel=-3 fall=1
   meas ac peak max rel
   let bwm = f3/1e6
-  echo "bw_at_$level = $&bwm MHz, peaking $&peak dB"
+  echo "bw_at_$level = $&bwm MHz, peaking $&peak dB, gain at 10 kHz $&low dB"
+  if low < flattest
+    let flattest = low
+  end
   if bwm < worst
     let worst = bwm
   end
@@ -55,5 +60,6 @@ foreach level 0.1 0.8 1.5
   end
 end
 echo "bw_mhz = $&worst"
+echo "dc_gain_db = $&flattest"
 .endc
 .end

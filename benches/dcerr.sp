@@ -43,6 +43,8 @@ let diff = v(pad) - v(in0)
 meas tran late avg diff from=3.5u to=4u
 meas tran drift pp diff from=3.5u to=4u
 let err = late*1000
+let wander = drift*1000
 echo "error_mv = $&err"
+echo "drift_mv = $&wander"
 .endc
 .end
