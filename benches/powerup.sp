@@ -2,12 +2,16 @@
 
 .include spice/rt_top.sp
 .param tramp=1u lon=0 toff=1.5u tclk=1
+.csparam vddh_end={vdd}
+* vmid's plates that return to vddh, 3 x 70 x 70 um
+.csparam plates={3*70*70*cap_carea}
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-* vddh ramps from zero in tramp; vddl is either absent or present until toff
-Vdd     vddh  0     pwl(0 0 {tramp} {vdd})
+* vddh rises at 3.0 V per tramp, so that it reaches 3.0 V at tramp at every corner and
+* the stress windows can open there. vddl is either absent or present until toff.
+Vdd     vddh  0     pwl(0 0 {tramp*vdd/3} {vdd})
 Vl      vddl  0     pwl(0 {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
 
 * ------------------------------------------------------------------------------
@@ -57,18 +61,29 @@ let inter = -max(-inflow, -outflow)
 meas tran fast max inter from=50n to=4u
 let fast_ua = fast*1e6
 echo "inter_ua = $&fast_ua"
+meas tran fast_vmid find v(xdut.xcore.vmid) at=1u
+echo "vmid_start_v = $&fast_vmid"
+* Current in the start-up plates once vddh is flat
+meas tran late_a find v(xdut.xcore.vmid) at=3.5u
+meas tran late_b find v(xdut.xcore.vmid) at=4u
+let plate_na = plates*abs(late_b - late_a)/0.5e-6*1e9
+echo "startup_na = $&plate_na"
 write powerup_fast.raw
 
-* Slow ramp, vddl absent
+* Slow ramp, vddl absent, ending 50 us after vddh is flat
 alterparam tramp=1m
 reset
-tran 100n 1.05m uic
+let slow_end = 1e-3*vddh_end/3 + 50e-6
+set slow_stop = "$&slow_end"
+tran 100n $slow_stop uic
 let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
 let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
 let inter = -max(-inflow, -outflow)
-meas tran slow max inter from=50n to=1.05m
+meas tran slow max inter from=50n to=$slow_stop
 let slow_ua = slow*1e6
 echo "inter_ua = $&slow_ua"
+meas tran slow_vmid find v(xdut.xcore.vmid) at=1m
+echo "vmid_start_v = $&slow_vmid"
 write powerup_slow.raw
 
 * vddl lost in force mode

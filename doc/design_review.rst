@@ -182,11 +182,16 @@ source in series with the feedback, where outi drives only a gate, and the opera
 point comes from a supply ramp. A rppd divider of the ladder's ratio stands in for
 vmref in that bench.
 
-**Mid-rail start-up after a fast vddh ramp.** With 50 uA into 29 pF, vmid reaches its
-level about 1.4 us after a 1 us vddh ramp. A deselected input already at 5.5 V puts
-4.0 V across M1 until then (powerup bench, tt). The powerup_stress row therefore starts
-2 us after the ramp, and the datasheet will require inputs to stay below 3.6 V until
-vmid has settled. A start-up boost for vmid would remove the wait and is not built.
+**Mid-rail start-up after a fast vddh ramp.** At ss_cold, with vddh ramped to 3.0 V in
+1 us, vddl absent and in0 held at 5.5 V, vmid was only 0.43 V when vddh reached 3.0 V,
+and M1 and the assist of channel 0 saw 5.07 V until 2.36 us. The 50 uA pull-up alone
+charged the 29 pF, and vmref lagged the ramp by about 0.25 V through the ladder's time
+constant of about 150 ns. Three of vmid's four plates now return to vddh, so a vddh ramp
+lifts vmid at 0.75 of its slope and the follower sinks the excess over the ladder's
+level. vmref's plate also returns to vddh, with a 22 x 22 um plate to vss that sets its
+share near the ladder's ratio. vmid is now 2.06 to 2.18 V when vddh reaches 3.0 V at
+every corner, on both the 1 us and the 1 ms ramp, and the powerup_stress row is judged
+from that moment (powerup bench). The plates carry no current once vddh is steady.
 
 **dcerr sample stopped.** One mismatch sample at ss_cold and 0.1 V stopped with a
 timestep too small while its latches settled during the supply ramp. The dcerr and

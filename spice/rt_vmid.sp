@@ -29,14 +29,23 @@ XPmd    ivmid ivmid vddh  vddh  sg13_hv_pmos w=2u l=2u
 XPmo    vmid  ivmid vddh  vddh  sg13_hv_pmos w=10u l=2u
 
 * ------------------------------------------------------------------------------
-* Decoupling
+* Decoupling and start-up
 * ------------------------------------------------------------------------------
-* 29 pF holds the 1.1 pC that a falling 5.5 V edge takes through M1's gate to a 40 mV dip
-XC1     vmid  vss   cap_cmim w=70u l=70u
-XC2     vmid  vss   cap_cmim w=70u l=70u
-XC3     vmid  vss   cap_cmim w=70u l=70u
+* 29 pF holds the 1.1 pC that a falling 5.5 V edge takes through M1's gate to a 40 mV dip.
+* Three of the four plates return to vddh, which decouples the edge charge just as well
+* and makes them the start-up source. While vddh ramps they lift vmid at 0.75 of its
+* slope, just above the 0.70 that the ladder asks, so vmid is in range as vddh reaches
+* 3.0 V however fast it rises, and the follower sinks the small excess. They carry no
+* current once vddh is steady.
+XC1     vmid  vddh  cap_cmim w=70u l=70u
+XC2     vmid  vddh  cap_cmim w=70u l=70u
+XC3     vmid  vddh  cap_cmim w=70u l=70u
 XC4     vmid  vss   cap_cmim w=70u l=70u
-* vmref carries only gate charge of the channels' cascodes and off-level inverters
-XC5     vmref vss   cap_cmim w=35u l=35u
+* vmref carries only gate charge of the channels' cascodes and off-level inverters. Its
+* plates are split between vddh and vss near the ladder's ratio (0.71 with the cascode
+* gates), so that vmref and the follower's gate track a ramp instead of lagging the
+* ladder's 150 ns time constant.
+XC5     vmref vddh  cap_cmim w=35u l=35u
+XC6     vmref vss   cap_cmim w=22u l=22u
 
 .ends rt_vmid
