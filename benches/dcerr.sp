@@ -38,10 +38,10 @@ set num_threads=1
 save v(pad) v(in0)
 * A 2 ns maximum step: with free steps a mismatch sample stopped with a timestep
 * too small while its latches settled during the supply ramp
-tran 5n 4u 0 2n uic
+tran 5n 2u 0 2n uic
 let diff = v(pad) - v(in0)
-meas tran late avg diff from=3.5u to=4u
-meas tran drift pp diff from=3.5u to=4u
+meas tran late avg diff from=1.5u to=2u
+meas tran drift pp diff from=1.5u to=2u
 let err = late*1000
 let wander = drift*1000
 echo "error_mv = $&err"

@@ -14,8 +14,8 @@ Rch3    ch3   0     1k
 Rfrc    frc   0     1k
 
 * in0 is driven straight from the source so that its current is read there. It
-* steps 0.1, 1.0 and 5.5 V, each held for 2 us
-Vs0     in0   0     pwl(0 0.1 3u 0.1 3.1u 1.0 5u 1.0 5.1u 5.5 7u 5.5)
+* steps 0.1, 1.0 and 5.5 V, the first held 1.5 us and the others 1.4 us
+Vs0     in0   0     pwl(0 0.1 1.5u 0.1 1.6u 1.0 3.0u 1.0 3.1u 5.5 4.5u 5.5)
 Vs1     s1    0     0.8
 Rs1     s1    in1   1k
 Vs2     s2    0     0.1
@@ -31,11 +31,11 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 set num_threads=1
 save i(Vs0)
 * A 2 ns maximum step, as in the dcerr bench
-tran 5n 7u 0 2n uic
+tran 5n 4.5u 0 2n uic
 let draw = abs(i(Vs0))*1e6
-meas tran at_0v1 avg draw from=2.5u to=3u
-meas tran at_1v0 avg draw from=4.5u to=5u
-meas tran at_5v5 avg draw from=6.5u to=7u
+meas tran at_0v1 avg draw from=1.0u to=1.5u
+meas tran at_1v0 avg draw from=2.5u to=3.0u
+meas tran at_5v5 avg draw from=4.0u to=4.5u
 let worst = max(max(at_0v1, at_1v0), at_5v5)
 echo "in_ua = $&worst"
 .endc
