@@ -53,7 +53,7 @@ save all
 
 * Fast ramp, vddl absent. Each run starts from zero (uic), so the first 50 ns
 * carry the inputs' own charging current and are left out.
-tran 1n 4u uic
+tran 5n 4u uic
 * Current between inputs: what flows in through one input and out through another
 let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
 let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
@@ -75,7 +75,7 @@ alterparam tramp=1m
 reset
 let slow_end = 1e-3*vddh_end/3 + 50e-6
 set slow_stop = "$&slow_end"
-tran 100n $slow_stop uic
+tran 1u $slow_stop uic
 let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
 let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
 let inter = -max(-inflow, -outflow)
@@ -91,7 +91,7 @@ alterparam tramp=10n
 alterparam lon=1
 alterparam tclk=50n
 reset
-tran 0.5n 2.5u uic
+tran 2n 2.5u uic
 * Any current in an input other than the forced in2 would come through the bus
 let inter = max(max(abs(i(Vs0)), abs(i(Vs1))), abs(i(Vs3)))
 meas tran lost max inter from=1u to=2.5u
