@@ -3,6 +3,7 @@
 # ==============================================================================
 
 CONFIG ?= signoff/reintap.toml
+CONFIGS = signoff/reintap.toml signoff/rt_buffer.toml signoff/rt_channel.toml
 CORNER ?= tt
 TEMP   ?=
 BENCH  ?= function
@@ -75,9 +76,10 @@ png: layout
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: synth
+# Every configuration is signed off even when an earlier one fails
+test: synth layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec
