@@ -8,8 +8,8 @@
 * ------------------------------------------------------------------------------
 * The operating point of the whole core is found by ramping the supplies, since a
 * plain .op fails to converge for some mismatch samples
-Vdd     vddh  0     pwl(0 0 0.5u {vdd})
-Vl      vddl  0     pwl(0 0 0.5u {vddl})
+Vdd     vddh  0     pwl(0 0 100n {vdd})
+Vl      vddl  0     pwl(0 0 100n {vddl})
 Rch0    vddl  ch0   1k
 Rbuf    vddl  ben   1k
 Rch1    ch1   0     1k
@@ -38,10 +38,10 @@ set num_threads=1
 save v(pad) v(in0)
 * A 2 ns maximum step: with free steps a mismatch sample stopped with a timestep
 * too small while its latches settled during the supply ramp
-tran 5n 2u 0 2n uic
+tran 5n 1.2u 0 2n uic
 let diff = v(pad) - v(in0)
-meas tran late avg diff from=1.5u to=2u
-meas tran drift pp diff from=1.5u to=2u
+meas tran late avg diff from=1.0u to=1.2u
+meas tran drift pp diff from=1.0u to=1.2u
 let err = late*1000
 let wander = drift*1000
 echo "error_mv = $&err"

@@ -1,23 +1,23 @@
 * force.sp  pad-to-node resistance in force mode at three levels
 
-.include spice/rt_top.sp
+.include spice/rt_core.sp
 
 * ------------------------------------------------------------------------------
-* Supplies, clock and requests
+* Supplies and enables
 * ------------------------------------------------------------------------------
 * Supplies ramp from zero and the run starts from zero (uic), because a plain
-* operating point of the whole core does not converge reliably
+* operating point of the whole core does not converge reliably. Force mode on
+* in0 is set once at 300 ns and then held, so the enables come from a logic-level
+* source instead of the sequencer, which would not act again in this run.
 Vdd     vddh  0     pwl(0 0 100n {vdd})
 Vl      vddl  0     pwl(0 0 100n {vddl})
-Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
-Rclk    ck    clk   1k
-Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
-Rrst    rs    rst_n 1k
-Vreq    rq    0     pwl(0 0 300n 0 301n {vddl})
-Robs    rq    obs_en 1k
-Rfrc    rq    force_en 1k
-Rsel0   sel0  0     1k
-Rsel1   sel1  0     1k
+Vfon    fon   0     pwl(0 0 300n 0 301n {vddl})
+Rch0    fon   ch0   1k
+Rfrc    fon   frc   1k
+Rbuf    ben   0     1k
+Rch1    ch1   0     1k
+Rch2    ch2   0     1k
+Rch3    ch3   0     1k
 
 * ------------------------------------------------------------------------------
 * Node and tester
@@ -43,7 +43,7 @@ Srelay  fr    pad   rl    0     relay
 Vrelay  rl    0     pwl(0 0 0.6u 0 0.61u 1)
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
-Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
+Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
 .control
 set num_threads=1

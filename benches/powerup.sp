@@ -1,7 +1,7 @@
 * powerup.sp  channels stay open while vddl is absent
 
-.include spice/rt_top.sp
-.param tramp=1u lon=0 toff=1.5u tclk=1
+.include spice/rt_core.sp
+.param tramp=1u lon=0 toff=1.5u
 .csparam vddh_end={vdd}
 * vmid's plates that return to vddh, 3 x 70 x 70 um
 .csparam plates={3*70*70*cap_carea}
@@ -15,18 +15,18 @@ Vdd     vddh  0     pwl(0 0 {tramp*vdd/3} {vdd})
 Vl      vddl  0     pwl(0 {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
 
 * ------------------------------------------------------------------------------
-* Clock and requests: force in2 once vddl is there
+* Enables: force in2 once vddl is there
 * ------------------------------------------------------------------------------
-* The clock period is 1 s while vddl is absent, so that its edges set no time points
-Vclk    ck    0     pulse(0 {vddl*lon} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-Rclk    ck    clk   1k
-Vrst    rs    0     pwl(0 0 200n 0 201n {vddl*lon})
-Rrst    rs    rst_n 1k
-Vreq    rq    0     pwl(0 0 300n 0 301n {vddl*lon})
-Robs    rq    obs_en 1k
-Rfrc    rq    force_en 1k
-Rsel0   sel0  0     1k
-Rsel1   rq    sel1  1k
+* The sequencer never changes state in these runs. Its outputs are low while
+* vddl is absent, and in force mode they collapse with vddl when it is lost, so
+* logic-level sources that follow vddl stand in for them.
+Vfon    fon   0     pwl(0 0 300n 0 301n {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
+Rch2    fon   ch2   1k
+Rfrc    fon   frc   1k
+Rbuf    ben   0     1k
+Rch0    ch0   0     1k
+Rch1    ch1   0     1k
+Rch3    ch3   0     1k
 
 * ------------------------------------------------------------------------------
 * Inputs and tester
@@ -44,7 +44,7 @@ Rload   pad   0     100k
 Vforce  fv    0     1.0
 Rforce  fv    pad   50
 
-Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
+Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
 .control
 set num_threads=1
@@ -61,11 +61,11 @@ let inter = -max(-inflow, -outflow)
 meas tran fast max inter from=50n to=4u
 let fast_ua = fast*1e6
 echo "inter_ua = $&fast_ua"
-meas tran fast_vmid find v(xdut.xcore.vmid) at=1u
+meas tran fast_vmid find v(xdut.vmid) at=1u
 echo "vmid_start_v = $&fast_vmid"
 * Current in the start-up plates once vddh is flat
-meas tran late_a find v(xdut.xcore.vmid) at=3.5u
-meas tran late_b find v(xdut.xcore.vmid) at=4u
+meas tran late_a find v(xdut.vmid) at=3.5u
+meas tran late_b find v(xdut.vmid) at=4u
 let plate_na = plates*abs(late_b - late_a)/0.5e-6*1e9
 echo "startup_na = $&plate_na"
 write powerup_fast.raw
@@ -82,14 +82,13 @@ let inter = -max(-inflow, -outflow)
 meas tran slow max inter from=50n to=$slow_stop
 let slow_ua = slow*1e6
 echo "inter_ua = $&slow_ua"
-meas tran slow_vmid find v(xdut.xcore.vmid) at=1m
+meas tran slow_vmid find v(xdut.vmid) at=1m
 echo "vmid_start_v = $&slow_vmid"
 write powerup_slow.raw
 
 * vddl lost in force mode
 alterparam tramp=10n
 alterparam lon=1
-alterparam tclk=50n
 reset
 tran 2n 2.5u uic
 * Any current in an input other than the forced in2 would come through the bus
