@@ -67,8 +67,14 @@ drc: layout
 lvs: layout
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs || exit 1; done
 
+# The benches simulate the extraction with its parallel fingers merged, which
+# gives the same figures in a fraction of the time
 extract: layout
-	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml || exit 1; done
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml -D reduced= && \
+	  $(PYTHON) scripts/reduce_extracted.py build/extracted/$$cell.spice -o build/reduced/$$cell.spice \
+	  || exit 1; \
+	done
 
 png: layout
 	for cell in $(DRAWN); do $(KLAYOUT_PY) scripts/layout_png.py $$cell || exit 1; done
@@ -77,7 +83,7 @@ png: layout
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 # Every configuration is signed off even when an earlier one fails
-test: synth layout
+test: synth extract
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
