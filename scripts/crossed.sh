@@ -55,10 +55,10 @@ signoff validate "$config" >/dev/null
 # Runs: each block's shortest bench once at each crossed corner
 # ------------------------------------------------------------------------------
 
-# bench     pins       blocks it judges
+# bench     pins       blocks it judges (the leak row is at 125 C whatever the corner)
 benches="
 lshift    vdd        rt_ls
-leak      vdd,temp   rt_channel
+leak      vdd        rt_channel
 vmid      vdd        rt_vmid,rt_bias
 loop      -          rt_buffer
 ac        -          rt_buffer,rt_pad
@@ -72,12 +72,11 @@ echo "$corners" | while read -r name process vdd temp vddl passives; do
     [ -n "$name" ] || continue
     echo "$benches" | while read -r bench pins blocks; do
         [ -n "$bench" ] || continue
-        at=""
+        # xargs joins a line that ends in a blank to the next one
         case "$pins" in
-            vdd)      at="--at vdd=$vdd" ;;
-            vdd,temp) at="--at vdd=$vdd --at temp=$temp" ;;
+            vdd) echo "$bench $name --at vdd=$vdd" >>"$list" ;;
+            *)   echo "$bench $name" >>"$list" ;;
         esac
-        echo "$bench $name $at" >>"$list"
     done
 done
 
