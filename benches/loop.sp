@@ -35,7 +35,7 @@ XRb      vmref  0      0      rppd w=0.5u l=256u
 Vin      in_s   0      {vin}
 Rin      in_s   bus    1k
 Xbuf     vddh 0 bus inn outi en en_b ibuf rt_buffer
-Xpad     vddh 0 vmref outi pad bus fsw rt_pad
+Xpad     vddh 0 outi pad bus fsw vmref rt_pad
 
 * tester
 Cpad     pad    0      30p

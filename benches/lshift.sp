@@ -1,7 +1,8 @@
-* lshift.sp  flip delay of the latch level shifters both ways
+* lshift.sp  flip delay and device stress of the level shifters both ways
 
 .include spice/rt_ls.sp
 .include spice/rt_channel.sp
+.include spice/rt_pad.sp
 .include spice/rt_vmid.sp
 .include spice/rt_bias.sp
 
@@ -16,15 +17,21 @@ Rls     lg    lsin  1k
 Rch     lg    chon  1k
 
 * ------------------------------------------------------------------------------
-* Level shifter with its buffer-enable load
+* Level shifter driving the force switch
 * ------------------------------------------------------------------------------
-Xls     lsin  out   outb  vddh vddl vmref 0 rt_ls
-* Force-switch gates and buffer enable, about 0.3 pF in all
-XCo     out   0     cparasitic c=300f
-XCob    outb  0     cparasitic c=300f
+* The tester holds the pad and the forced node at 0.1 V, the lowest level of
+* the selected range
+Xls     lsin  fsw   fswx  fswh  fswb  vddh vddl vmref 0 rt_ls
+Xpad    vddh  0     outi  pad   fbus  fsw   fswb  rt_pad
+Vf      f     0     0.1
+Rf      f     fbus  1k
+Vt      t     0     0.1
+Rt      t     pad   50
+Cload   pad   0     30p
+Rload   pad   0     100k
 
 * ------------------------------------------------------------------------------
-* Channel latch, passing 0.8 V onto a loaded bus
+* Channel passing 0.8 V onto the bus
 * ------------------------------------------------------------------------------
 Xbias   vddh  0     ibuf  ivmid rt_bias
 Xvmid   vddh  0     vmid  vmref ivmid rt_vmid
@@ -37,16 +44,27 @@ XCbus   bus   0     cparasitic c=1.5p
 
 .control
 set num_threads=1
-save v(lsin) v(out) v(chon) v(xch.b) v(xch.g2)
+set filetype=binary
+save all
+* The operating point comes from a transient run with the supplies ramped over
+* 5 us (optran), because a plain one fails to converge at some corners
+optran 0 0 0 10n 20u 5u
 tran 0.05n 800n
-meas tran lsrise trig v(lsin) val=0.54 rise=1 targ v(out) val=1.5 rise=1
-meas tran lsfall trig v(lsin) val=0.54 fall=1 targ v(out) val=1.5 fall=1
-meas tran chrise trig v(chon) val=0.54 rise=1 targ v(xch.b) val=1.5 rise=1
-meas tran chfall trig v(chon) val=0.54 fall=1 targ v(xch.b) val=1.5 fall=1
+meas tran supply find v(vddh) at=100n
+let half = supply/2
+meas tran lsrise trig v(lsin) val=0.54 rise=1 targ v(fsw) val=$&half rise=1
+meas tran lsfall trig v(lsin) val=0.54 fall=1 targ v(fsw) val=$&half fall=1
+meas tran chrise trig v(chon) val=0.54 rise=1 targ v(xch.swb) val=$&half fall=1
+meas tran chfall trig v(chon) val=0.54 fall=1 targ v(xch.swb) val=$&half rise=1
 meas tran g2rise trig v(chon) val=0.54 rise=1 targ v(xch.g2) val=2.7 rise=1
+let tenth = supply/10
+meas tran g2fall trig v(chon) val=0.54 fall=1 targ v(xch.g2) val=$&tenth fall=1
 let worst = max(max(lsrise, lsfall), max(chrise, chfall))*1e9
 let g2 = g2rise*1e9
+let g2f = g2fall*1e9
 echo "g2_rise_ns = $&g2"
+echo "g2_fall_ns = $&g2f"
 echo "delay_ns = $&worst"
+write lshift.raw
 .endc
 .end

@@ -46,41 +46,12 @@ XNx1    x1    swb   vmid  vss   sg13_hv_nmos w=1u l=0.6u
 XPg1dn  g1    g2    vmid  vddh  sg13_hv_pmos w=8u l=0.5u
 
 * ------------------------------------------------------------------------------
-* Off-level drivers
+* Level shifter
 * ------------------------------------------------------------------------------
-XPswb   swb   b     vddh  vddh  sg13_hv_pmos w=12u l=0.5u
-XNswb   swb   b     vss   vss   sg13_hv_nmos w=6u l=0.6u
-* Supplied from vmref, the unloaded ladder tap, so that the G2 pull-down gate
-* stays well below vddh and does not depend on vmid, which a channel left on at
-* power-up could hold low
-XPnoff  noff  b     vmref vddh  sg13_hv_pmos w=2u l=0.5u
-XNnoff  noff  b     vss   vss   sg13_hv_nmos w=1u l=0.6u
-
-* ------------------------------------------------------------------------------
-* Latch level shifter
-* ------------------------------------------------------------------------------
-XPla    a     b     vddh  vddh  sg13_hv_pmos w=0.5u l=2u
-XPlb    b     a     vddh  vddh  sg13_hv_pmos w=0.5u l=2u
-* Cascodes at vmref keep the logic-gated pull-downs off the full vddh, since
-* their gates dip below ground when vddl collapses
-XNlac   a     vmref na    vss   sg13_hv_nmos w=6u l=0.6u
-XNlbc   b     vmref nb    vss   sg13_hv_nmos w=6u l=0.6u
-* Only 0.3 V of overdrive at ss_cold and vddl 1.08 V, so the pull-downs are wide
-XNla    na    on    vss   vss   sg13_hv_nmos w=6u l=0.6u
-XNlb    nb    onb   vss   vss   sg13_hv_nmos w=6u l=0.6u
-
-* ------------------------------------------------------------------------------
-* Off state without vddl
-* ------------------------------------------------------------------------------
-* p rises with vddh while vddl is below about 0.7 V and holds the latch off
-XPdet   p     vss   vddh  vddh  sg13_hv_pmos w=0.3u l=20u
-XNdet   p     vddl  vss   vss   sg13_hv_nmos w=1u l=0.6u
-XNhold  nb    p     vss   vss   sg13_hv_nmos w=2u l=0.6u
-
-* ------------------------------------------------------------------------------
-* Logic-side inverter
-* ------------------------------------------------------------------------------
-XPinv   onb   on    vddl  vddl  sg13_lv_pmos w=1u l=0.13u
-XNinv   onb   on    vss   vss   sg13_lv_nmos w=0.5u l=0.13u
+* swb is never lower than vcas plus a threshold, so G1 and G2 kicked above vddh
+* cannot put more than 3.6 V across a pull-up or parking gate. noff switches
+* between vss and vmref, the unloaded ladder tap, rather than vmid, which a
+* channel left on at power-up could hold low.
+Xls     on    sel   selb  swb   noff  vddh  vddl  vmref vss   rt_ls
 
 .ends rt_channel

@@ -16,8 +16,8 @@ Xch3    in3   bus   vmid  vmref ch_on3 vddh vddl vss rt_channel
 * ------------------------------------------------------------------------------
 * Enables
 * ------------------------------------------------------------------------------
-Xlsbuf  buf_en   en    en_b   vddh vddl vmref vss rt_ls
-Xlsfrc  force_on fsw   fswx   vddh vddl vmref vss rt_ls
+Xlsbuf  buf_en   en    en_b   enh   enm   vddh vddl vmref vss rt_ls
+Xlsfrc  force_on fsw   fswx   fswh  fswb  vddh vddl vmref vss rt_ls
 
 * ------------------------------------------------------------------------------
 * Bias and mid-rail
@@ -29,7 +29,7 @@ Xvmid   vddh  vss   vmid  vmref ivmid rt_vmid
 * Buffer and pad
 * ------------------------------------------------------------------------------
 Xbuf    vddh  vss   bus   outi  outi  en    en_b  ibuf  rt_buffer
-Xpad    vddh  vss   vmref outi  pad   bus   fsw   rt_pad
+Xpad    vddh  vss   outi  pad   bus   fsw   fswb  rt_pad
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
