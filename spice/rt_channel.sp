@@ -52,6 +52,6 @@ XPg1dn  g1    g2    vmid  vddh  sg13_hv_pmos w=8u l=0.5u
 * cannot put more than 3.6 V across a pull-up or parking gate. noff switches
 * between vss and vmref, the unloaded ladder tap, rather than vmid, which a
 * channel left on at power-up could hold low.
-Xls     on    sel   selb  swb   noff  vddh  vddl  vmref vss   rt_ls
+Xls     on    sel   selb  selh  swb   noff  vddh  vddl  vmref vss   rt_ls
 
 .ends rt_channel

@@ -16,8 +16,10 @@ Xch3    in3   bus   vmid  vmref ch_on3 vddh vddl vss rt_channel
 * ------------------------------------------------------------------------------
 * Enables
 * ------------------------------------------------------------------------------
-Xlsbuf  buf_en   en    en_b   enh   enm   vddh vddl vmref vss rt_ls
-Xlsfrc  force_on fsw   fswx   fswh  fswb  vddh vddl vmref vss rt_ls
+* en takes the shifter's upper-level output, so the buffer's hold PMOS never
+* has 0 V on its gate while its drain sits at vddh
+Xlsbuf  buf_en   enx   en_b   en    enbh  enbm  vddh vddl vmref vss rt_ls
+Xlsfrc  force_on fsw   fswx   fswh  fswbh fswb  vddh vddl vmref vss rt_ls
 
 * ------------------------------------------------------------------------------
 * Bias and mid-rail

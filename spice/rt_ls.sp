@@ -2,7 +2,7 @@
 * rt_ls.sp  cascoded latch level shifter from vddl logic to vddh
 * ==============================================================================
 
-.subckt rt_ls in out outb outbh outbm vddh vddl vmref vss
+.subckt rt_ls in out outb outh outbh outbm vddh vddl vmref vss
 
 * ------------------------------------------------------------------------------
 * Logic-side inverter
@@ -52,7 +52,7 @@ XNsb    cb    vcas  vss   vss   sg13_hv_nmos w=0.5u l=2u
 * det rises while vddl is below about 0.7 V and holds the latch off. The
 * capacitor lifts det with a fast vddh ramp before the latch can decide, and
 * the two diodes keep det below 2 V.
-XPdet   detq  vmref vddh  vddh  sg13_hv_pmos w=0.3u l=10u
+XPdet   detq  vmref vddh  vddh  sg13_hv_pmos w=0.3u l=3u
 XPdetc  det   vcas  detq  vddh  sg13_hv_pmos w=0.3u l=0.5u
 XNdet   det   vddl  vss   vss   sg13_hv_nmos w=1u l=0.6u
 XNdd1   det   det   detd  vss   sg13_hv_nmos w=1u l=0.6u
@@ -64,13 +64,14 @@ XNhold  lb    det   vss   vss   sg13_hv_nmos w=12u l=0.6u
 * ------------------------------------------------------------------------------
 * Output stages
 * ------------------------------------------------------------------------------
+* outh and outbh swing between vcas plus a threshold and vddh. They drive PMOS
+* gates whose sources or drains reach vddh, such as the buffer's pb hold and
+* the channel's G1 and G2 pull-ups and parking devices.
 XPo     outh  ha    vddh  vddh  sg13_hv_pmos w=8u l=0.5u
 XPoc    out   vcas  outh  outh  sg13_hv_pmos w=16u l=0.5u ng=2
 XNoc    out   vncas outl  vss   sg13_hv_nmos w=8u l=0.6u
 XNo     outl  ca    vss   vss   sg13_hv_nmos w=8u l=0.6u
 
-* outbh swings between vcas plus a threshold and vddh, for the channel's
-* G1 and G2 pull-ups and their parking devices
 XPob    outbh hb    vddh  vddh  sg13_hv_pmos w=8u l=0.5u
 XPobc   outb  vcas  outbh outbh sg13_hv_pmos w=16u l=0.5u ng=2
 XNobc   outb  vncas outbl vss   sg13_hv_nmos w=8u l=0.6u
