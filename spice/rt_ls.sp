@@ -52,8 +52,7 @@ XNsb    cb    vcas  vss   vss   sg13_hv_nmos w=0.5u l=2u
 * det rises while vddl is below about 0.7 V and holds the latch off. The
 * capacitor lifts det with a fast vddh ramp before the latch can decide, and
 * the two diodes keep det below 2 V.
-XPdet   detq  vmref vddh  vddh  sg13_hv_pmos w=0.3u l=3u
-XPdetc  det   vcas  detq  vddh  sg13_hv_pmos w=0.3u l=0.5u
+XPdet   det   vss   vncas vddh  sg13_hv_pmos w=0.3u l=20u
 XNdet   det   vddl  vss   vss   sg13_hv_nmos w=1u l=0.6u
 XNdd1   det   det   detd  vss   sg13_hv_nmos w=1u l=0.6u
 XNdd2   detd  detd  vss   vss   sg13_hv_nmos w=1u l=0.6u
