@@ -76,7 +76,8 @@ XPobc   outb  vcas  outbh outbh sg13_hv_pmos w=16u l=0.5u ng=2
 XNobc   outb  vncas outbl vss   sg13_hv_nmos w=8u l=0.6u
 XNob    outbl cb    vss   vss   sg13_hv_nmos w=8u l=0.6u
 * Starts pulling outb down as in rises, before hb turns XPob off, so that the
-* flip of out cannot lift outb above vddh through the shared cascode gates
+* flip of out cannot lift outb above vddh through the shared cascode gates. The
+* cascode is diode-connected, so this branch puts no kick on vncas.
 XNeac   outb  outb  outbe vss   sg13_hv_nmos w=4u l=0.6u
 XNea    outbe in    vss   vss   sg13_hv_nmos w=4u l=0.6u
 
