@@ -29,12 +29,25 @@ XPg2    x2    swb   vddh  vddh  sg13_hv_pmos w=20u l=0.5u ng=2
 XPg2c   g2    vmref x2    vddh  sg13_hv_pmos w=40u l=0.5u ng=4
 * Parks x2 at vmid while deselected so that the cascode is held off with zero Vsg
 XNx2    x2    swb   vmid  vss   sg13_hv_nmos w=1u l=0.6u
-* NMOS cascode at vmref, because G2 of a selected channel is kicked above vddh
-* through M2 while the pull-down's gate sits at vss. Narrow, so that G2 falls in
-* about 20 ns and M2's channel charge drains back to the input, not onto the
-* floating bus.
-XNg2c   g2    vmref ng2   vss   sg13_hv_nmos w=3u l=0.6u
-XNg2    ng2   noff  vss   vss   sg13_hv_nmos w=3u l=0.6u
+* NMOS cascodes at vmref, because G2 of a selected channel is kicked above vddh
+* through M2 while the pull-downs' gates sit at vss. G2 falls in two steps. The
+* weak pull-down alone takes it down over about 50 ns, so that most of M2's
+* channel charge drains back through M1 to the input instead of onto the
+* floating bus. About 80 ns later the strong one holds G2 at vss against the
+* kicks of a switching deselected input.
+XNg2c   g2    vmref ng2   vss   sg13_hv_nmos w=0.5u l=1.2u
+XNg2    ng2   noff  vss   vss   sg13_hv_nmos w=0.5u l=1.2u
+XNg2hc  g2    vmref ng2h  vss   sg13_hv_nmos w=3u l=0.6u
+XNg2h   ng2h  hold  vss   vss   sg13_hv_nmos w=3u l=0.6u
+
+* Delay of the strong hold, all between vss and vmref. The starved pull-up
+* charges hold slowly, and the pull-down releases it in a few nanoseconds
+* when the channel is selected.
+XPhd1   offb  noff  vmref vddh  sg13_hv_pmos w=1u l=0.5u
+XNhd1   offb  noff  vss   vss   sg13_hv_nmos w=1u l=0.6u
+XPhd2   hold  offb  vmref vddh  sg13_hv_pmos w=0.3u l=6u
+XNhd2   hold  offb  vss   vss   sg13_hv_nmos w=2u l=0.6u
+XChold  hold  vss   cap_cmim w=6u l=6u
 
 * ------------------------------------------------------------------------------
 * G1 drive
