@@ -27,15 +27,11 @@ Rfsw     fsw_s  fsw    1k
 
 Xbias    vddh 0 ibuf ivmid rt_bias
 Rvmid    vddh   ivmid  100k
-* vmref only sets the off level of the force switch's PMOS gate here, so a
-* divider of the same ratio as rt_vmid's ladder stands in for it
-XRt      vddh   vmref  0      rppd w=0.5u l=209u
-XRb      vmref  0      0      rppd w=0.5u l=256u
 
 Vin      in_s   0      {vin}
 Rin      in_s   bus    1k
 Xbuf     vddh 0 bus inn outi en en_b ibuf rt_buffer
-Xpad     vddh 0 outi pad bus fsw vmref rt_pad
+Xpad     vddh 0 outi pad bus fsw rt_pad
 
 * tester
 Cpad     pad    0      30p

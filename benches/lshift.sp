@@ -22,7 +22,7 @@ Rch     lg    chon  1k
 * The tester holds the pad and the forced node at 0.1 V, the lowest level of
 * the selected range
 Xls     lsin  fsw   fswx  fswh  fswbh fswb  vddh vddl vmref 0 rt_ls
-Xpad    vddh  0     outi  pad   fbus  fsw   fswb  rt_pad
+Xpad    vddh  0     outi  pad   fbus  fsw   rt_pad
 Vf      f     0     0.1
 Rf      f     fbus  1k
 Vt      t     0     0.1

@@ -31,7 +31,7 @@ Xvmid   vddh  vss   vmid  vmref ivmid rt_vmid
 * Buffer and pad
 * ------------------------------------------------------------------------------
 Xbuf    vddh  vss   bus   outi  outi  en    en_b  ibuf  rt_buffer
-Xpad    vddh  vss   outi  pad   bus   fsw   fswb  rt_pad
+Xpad    vddh  vss   outi  pad   bus   fsw   rt_pad
 
 * ------------------------------------------------------------------------------
 * Estimated wire loads
