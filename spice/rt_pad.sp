@@ -12,7 +12,11 @@ XRS    outi  pad   vss   rppd  w=20u  l=7.4u                      ; 100 Ohm typi
 * output to its own input once outi rose a threshold above vmref, and at cold
 * and vddh 3.6 V the buffer latched there with the bus and the observed input
 * pulled above 2 V. An NMOS with its gate at vss stays off at any level.
-XMFN   outi  fsw   bus   vss   sg13_hv_nmos w=300u l=0.6u ng=30  ; about 60 Ohm at ss, 3.0 V, 1.5 V, 125 C
+XMFN   outi  fswg  bus   vss   sg13_hv_nmos w=300u l=0.6u ng=30  ; about 60 Ohm at ss, 3.0 V, 1.5 V, 125 C
+* The gate resistor spreads the switch's turn-off over about 20 ns, so that its
+* channel charge leaves through the tester instead of kicking outi, and through
+* the Miller capacitor the buffer's first stage, when vddl is lost in force mode
+XRG    fsw   fswg  vss   rppd  w=0.5u l=38u                      ; 20 kOhm into about 1 pF of gate
 
 * pad clamps
 XMCP   pad   vss   vss   vss   sg13_hv_nmos w=100u l=0.6u ng=10  ; primary, 10 um fingers
