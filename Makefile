@@ -8,7 +8,7 @@ CORNER ?= tt
 TEMP   ?=
 BENCH  ?= function
 PYTHON ?= python3
-DRAWN  ?= rt_buffer
+DRAWN  ?= rt_buffer rt_channel
 
 # KLayout's Python runs the layout scripts and the kit's DRC deck
 KLAYOUT_PY ?= $(PYTHON_EXE)
