@@ -189,6 +189,18 @@ class Mos:
         pad("Metal1", self.x0 - 0.3, y, 0.31)
         return self.x0 - 0.3, y
 
+    def end_gate(self, side):
+        """Poly strap contacted beyond both ends only, Metal2 between the contacts, so strips can cross it."""
+        y = self.y1 + 0.34 if side == "top" else self.y0 - 0.34
+        left, right = self.x0 - 0.45, self.x1 + 0.45
+        rect("GatPoly", left - 0.2, y - 0.16, right + 0.2, y + 0.16)
+        for x in (left, right):
+            pad("Cont", x, y, 0.16)
+            pad("Metal1", x, y, 0.31)
+            via(x, y, 1, 2)
+        hwire("Metal2", left, right, y, width=0.39)
+        return y
+
     def run(self, index, y):
         """Extend a strip's Metal1 to y."""
         x = self.strips[index]
@@ -197,10 +209,6 @@ class Mos:
     def down(self, indices, y, high=2):
         for index in indices:
             via(self.strips[index], y, 1, high)
-
-
-def bus(layer, x1, x2, y, width=1.0):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
 
 
 def link(x, y1, y2, low1=1, low2=1):
@@ -217,14 +225,18 @@ def link(x, y1, y2, low1=1, low2=1):
 LOWER_N = ("XM2", "XNl", "XNo", "XNhold", "XNm", "XNcas")
 UPPER_N = ("XNc", "XNoc", "XNf", "XNeac")
 
-PORT_X = 1.0               # Metal3 columns of in and bus
+PORT_X = 1.0               # in and bus ports
 SW_X = 3.0                 # M1 and M2
 ROW_GAP = 1.2              # between stacked devices that share a strip
 YA = 4.5                   # lower NMOS row
 YA_TOP = YA + max(map(height_of, LOWER_N)) + ROW_GAP + max(map(height_of, UPPER_N))
 TAP_AB = YA_TOP + 1.65     # substrate tap row between the bands
 YB = YA_TOP + 4.3          # lower PMOS row
-YB_TOP = YB + height_of("XPg1") + 1.0 + height_of("XPg1c")
+# A cascode's own well and tap, then the well spacing, before the next PMOS
+WELL_GAP = 0.7 + 1.0 + 0.62 + 1.8 + 0.62
+YB_TOP = YB + max(height_of("XPg1") + 1.0 + height_of("XPg1c"),
+                  height_of("XPoc") + WELL_GAP + height_of("XPo"),
+                  height_of("XPc") + WELL_GAP + height_of("XPl"))
 
 # Metal2 tracks below the lower NMOS row, beside the tap row and above the upper PMOS row
 BOT = [1.75, 2.35, 2.95, 3.55]
@@ -248,11 +260,10 @@ WIDTH = INV_X + 3.0
 # ------------------------------------------------------------------------------
 
 xm2 = Mos("XM2", SW_X, YA)
-g2_bar = xm2.gate("bottom")
 xm1 = Mos("XM1", SW_X, xm2.y1 + ROW_GAP)
-g1_bar = xm1.gate("top")
 xnassist = Mos("XNassist", xm1.x1 + 1.0, xm1.y0)
 in_bar = xnassist.gate("top")
+
 
 # mid: even strips of both, and the assist's outer strips, on one wide bar
 mid_low, mid_high = xm2.y1 + 0.22, xm1.y0 - 0.22
@@ -264,23 +275,26 @@ for index in range(0, xm2.ng + 1, 2):
 for index in (0, 2):
     xnassist.run(index, mid_high - 0.1)
 
-# bus on M2's odd strips, in on M1's, each to a port column on the left
-for device, name in ((xm2, "bus"), (xm1, "in")):
-    rows = [device.y0 + 2.5, device.y0 + 5.0, device.y0 + 7.5]
-    for y in rows:
-        bus("Metal2", PORT_X - 0.5, device.strips[-2] + 0.3, y)
-        device.down(range(1, device.ng + 1, 2), y)
-        via(PORT_X, y, 2, 3)
-    top_y = rows[-1] + 0.5 if name == "bus" else g1_bar + 1.4
-    vwire("Metal3", PORT_X, rows[0] - 0.5, top_y, width=1.0)
-    label("Metal3", name, PORT_X, rows[1])
+# bus and in: the odd strips run out over the gate straps onto bars beyond them,
+# so that no bus or in wire crosses a mid strip
+g2_bar = xm2.end_gate("bottom")
+g1_bar = xm1.end_gate("top")
+for device, name, sign, right in ((xm2, "bus", -1, xm2.strips[-2] + 0.3),
+                                  (xm1, "in", 1, xnassist.fingers[0] + 0.145)):
+    edge = device.y0 if sign < 0 else device.y1
+    near, far = edge + sign * 0.75, edge + sign * 1.45
+    bar_y = (near + far) / 2
+    rect("Metal1", PORT_X - 0.5, near, right, far)
+    rect("Metal2", PORT_X - 0.5, edge + sign * 0.8, device.strips[-2] + 0.3, far)
+    for index in range(1, device.ng + 1, 2):
+        device.run(index, bar_y)
+        via(device.strips[index], bar_y, 1, 2)
+    via(PORT_X, bar_y, 1, 3)
+    rect("Metal3", PORT_X - 0.5, bar_y - 0.7, PORT_X + 0.5, bar_y + 0.7)
+    label("Metal3", name, PORT_X, bar_y)
 
-# the assist's gate from the in column, over the g1 bar
-in_track = g1_bar + 0.9
-hwire("Metal2", PORT_X, xnassist.fingers[0], in_track)
-via(PORT_X, in_track, 2, 3)
-rect("Metal1", xnassist.fingers[0] - 0.145, in_bar, xnassist.fingers[0] + 0.145, in_track)
-via(xnassist.fingers[0], in_track, 1, 2)
+# the assist's gate onto the in bar
+rect("Metal1", xnassist.fingers[0] - 0.145, in_bar, xnassist.fingers[0] + 0.145, xm1.y1 + 1.1)
 
 
 # ------------------------------------------------------------------------------
@@ -299,7 +313,7 @@ xnx2 = Mos("XNx2", xpg2.x0, 0, top_at=YA_TOP)
 x_vias = xnx1.y0 + 0.2
 vmid_track = YA_TOP - 0.22
 g_tracks = YB_TOP - 5.0
-for pull, cascode, park, net in ((xpg1, xpg1c, xnx1, "x1"), (xpg2, xpg2c, xnx2, "x2")):
+for pull, cascode, park in ((xpg1, xpg1c, xnx1), (xpg2, xpg2c, xnx2)):
     # x1 or x2 on a bar between the pull-up and its cascode
     low, high = pull.y1 + 0.22, cascode.y0 - 0.22
     rect("Metal1", cascode.strips[0] - 0.08, low, cascode.strips[4] + 0.08, high)
@@ -331,7 +345,7 @@ G1_X = (xpg1c.strips[3] + xpg1c.strips[4]) / 2
 xpg1c.down((1, 3), g_tracks)
 xpg1dn.down((0,), g_tracks)
 hwire("Metal2", xpg1c.strips[1], xpg1dn.strips[0], g_tracks, width=0.39)
-link(G1_X, g1_bar, g_tracks, 1, 2)
+link(G1_X, g1_bar, g_tracks, 2, 2)
 
 # vmid: parking sources, the assist, the slow pull-down and the keeper
 hwire("Metal2", xnx1.strips[1], xnassist.strips[1], vmid_track)
@@ -358,8 +372,7 @@ hwire("Metal2", xpkeep.x1 - 0.455, G2_X, TOP[0])
 xpg2c.down((1, 3), g_tracks)
 hwire("Metal2", xpg2c.strips[1], G2_X, g_tracks, width=0.39)
 via(G2_X, g_tracks, 2, 3)
-via(xm2.fingers[-1], g2_bar, 1, 2)
-hwire("Metal2", xm2.fingers[-1], G2_X, g2_bar)
+hwire("Metal2", xm2.x1 + 0.45, G2_X, g2_bar)
 via(G2_X, g2_bar, 2, 3)
 via(G2_X, TOP[0], 2, 3)
 vwire("Metal3", G2_X, g2_bar, TOP[0])
@@ -468,7 +481,7 @@ xpncas.run(0, vncas_low)
 xpncas.run(1, YB_TOP - 1.0)
 xpncas.down((1,), YB_TOP - 1.0)
 
-# XPbias over XPdet, sharing the vss gate bar; sources on vncas at the left
+# XPdet over XPbias, sharing the vss gate bar; sources on vncas at the left
 bias_y = YB_TOP + 3.5
 xpbias = Mos("XPbias", HALF_X[0], bias_y)
 xpdet = Mos("XPdet", HALF_X[0] + 1.0, bias_y + height_of("XPbias") + 0.68)
@@ -491,8 +504,8 @@ link(VNCAS_LINK, YA_TOP + 0.34, vncas_low)
 # Latch halves, drawn alike side by side
 # ------------------------------------------------------------------------------
 
-def latch_half(hx, net):
-    """One half: latch branch, copy and output stage, NMOS in band A, PMOS in band B."""
+def latch_half(hx, input_track, h_track, other_track):
+    """One half: latch branch, copy and output stage; its h on h_track, the other half's on other_track."""
     xnl = Mos("XNl", hx + 0.3, YA)
     xnc = Mos("XNc", xnl.strips[1] - 0.15, 0, top_at=YA_TOP)
     xns = Mos("XNs", hx + 3.6, YA)
@@ -515,8 +528,8 @@ def latch_half(hx, net):
 
     # gates below the lower row: the latch input, vcas, and the copy on the output pull-down
     low = xnl.gate("bottom")
-    rect("Metal1", xnl.fingers[0] - 0.145, low, xnl.fingers[0] + 0.145, BOT[0 if net["in"] == "in" else 1])
-    via(xnl.fingers[0], BOT[0 if net["in"] == "in" else 1], 1, 2)
+    rect("Metal1", xnl.fingers[0] - 0.145, low, xnl.fingers[0] + 0.145, input_track)
+    via(xnl.fingers[0], input_track, 1, 2)
     xns.gate("bottom", x_from=xns.x0 + 0.45)
     stub = xns.x1 - 0.7
     rect("Metal1", stub - 0.145, low, stub + 0.145, BOT[2])
@@ -558,7 +571,6 @@ def latch_half(hx, net):
     xpo.down((1,), YB_TOP - 1.0)
 
     # h up to its track; the latch PMOS takes the other half's h, the output PMOS this one's
-    h_track, other_track = (TOP[0], TOP[1]) if net["h"] == "ha" else (TOP[1], TOP[0])
     link(xpl.strips[0], YB_TOP - 1.7, h_track, 1, 2)
     for device, track in ((xpl, other_track), (xpo, h_track)):
         bar = device.gate("top")
@@ -569,8 +581,8 @@ def latch_half(hx, net):
             "xpc": xpc, "xpoc": xpoc, "xpl": xpl, "xpo": xpo}
 
 
-half_a = latch_half(HALF_X[0], {"in": "in", "h": "ha"})
-half_b = latch_half(HALF_X[1], {"in": "inb", "h": "hb"})
+half_a = latch_half(HALF_X[0], BOT[0], TOP[0], TOP[1])
+half_b = latch_half(HALF_X[1], BOT[1], TOP[1], TOP[0])
 
 # vncas bar over every NMOS cascode, from XPncas's link; vcas bar under every PMOS cascode
 for half in (half_a, half_b):
@@ -581,12 +593,12 @@ VCAS_X = HALF_X[0] + 0.6
 rect("Metal1", VCAS_X - 0.145, YB - 0.47, half_b["xpoc"].x1 + 0.5, YB - 0.21)
 link(VCAS_X, BOT[2], YB - 0.34, 2, 1)
 
-# h tracks across both halves
+# ha and hb across both halves, and the latch's vddh
 hwire("Metal2", half_a["xpl"].strips[0], half_b["xpl"].fingers[0], TOP[0])
 hwire("Metal2", half_a["xpl"].fingers[0], half_b["xpo"].fingers[0], TOP[1])
 hwire("Metal2", xpncas.strips[1], half_b["xpo"].strips[1], YB_TOP - 1.0)
 
-# in and inb, vcas, below the lower row
+# vcas below the lower row, from XNcas to both copies
 hwire("Metal2", xncas.fingers[0] + 0.145, half_b["xns"].x1 - 0.7, BOT[2])
 
 # outbh is swb: down to the gates of the G1 and G2 pull-ups
@@ -827,7 +839,7 @@ link(xpncas.strips[1], YB_TOP - 1.0, TOP_TAP + 0.5)
 # Wells, implant and thick oxide
 # ------------------------------------------------------------------------------
 
-ISLAND_CLEAR = YB + height_of("XPoc") + 0.7 + 1.0 + 0.62 + 1.8
+ISLAND_CLEAR = YB + max(height_of("XPoc"), height_of("XPc")) + WELL_GAP - 0.62
 rect("NWell", 0.38, YB - 0.62, LS_X + 1.0, TOP_TAP + 1.62)
 rect("NWell", LS_X + 1.0, ISLAND_CLEAR, WIDTH - 0.38, TOP_TAP + 1.62)
 rect("NWell", xpm.x0 - 0.62, YB - 0.62, RIGHT_TAP + 1.62, ISLAND_CLEAR)
