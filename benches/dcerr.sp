@@ -36,12 +36,13 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 .control
 set num_threads=1
 save v(pad) v(in0)
-* A 2 ns maximum step: with free steps a mismatch sample stopped with a timestep
-* too small while its latches settled during the supply ramp
-tran 5n 1.2u 0 2n uic
+* The step is held to 5 ns: with free steps a mismatch sample once stopped with
+* a timestep too small while its latches settled during the supply ramp. The
+* error is settled to a few microvolts by 0.7 us.
+tran 5n 0.9u uic
 let diff = v(pad) - v(in0)
-meas tran late avg diff from=1.0u to=1.2u
-meas tran drift pp diff from=1.0u to=1.2u
+meas tran late avg diff from=0.8u to=0.9u
+meas tran drift pp diff from=0.8u to=0.9u
 let err = late*1000
 let wander = drift*1000
 echo "error_mv = $&err"

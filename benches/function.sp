@@ -2,6 +2,10 @@
 
 .include spice/rt_top.sp
 
+* A 1 TOhm shunt on every node: without it the run can stop with a timestep too
+* small at a clock edge, with the trouble on node clk (function bench, ss_cold)
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies, clock and requests
 * ------------------------------------------------------------------------------
@@ -16,11 +20,13 @@ Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
 Rrst    rs    rst_n 1k
 Vobs    ob    0     pwl(0 0 300n 0 301n {vddl})
 Robs    ob    obs_en 1k
-Vfrc    fe    0     pwl(0 0 2.3u 0 2.301u {vddl})
+Vfrc    fe    0     pwl(0 0 2.1u 0 2.101u {vddl})
 Rfrc    fe    force_en 1k
-* sel steps 0, 1, 2, 3 every 500 ns from 300 ns, then 2 for the force phase
-Vsel0   sa    0     pwl(0 0 0.8u 0 0.801u {vddl} 1.3u {vddl} 1.301u 0 1.8u 0 1.801u {vddl}
-+ 2.3u {vddl} 2.301u 0)
+* sel steps 0, 1, 2, 3 from 300 ns, then 2 for the force phase. The first step
+* waits 600 ns, because the buffer's first enable after power-up takes up to
+* 0.5 us at ss_cold while its cascode bias charges; the others wait 400 ns.
+Vsel0   sa    0     pwl(0 0 0.9u 0 0.901u {vddl} 1.3u {vddl} 1.301u 0 1.7u 0 1.701u {vddl}
++ 2.1u {vddl} 2.101u 0)
 Rsel0   sa    sel0  1k
 Vsel1   sb    0     pwl(0 0 1.3u 0 1.301u {vddl})
 Rsel1   sb    sel1  1k
@@ -33,7 +39,7 @@ Rs0     s0    in0   1k
 Vs1     s1    0     0.6
 Rs1     s1    in1   1k
 * in2's own driver drops to 0.6 V for the force phase so that the forced step shows
-Vs2     s2    0     pwl(0 1.0 2.3u 1.0 2.31u 0.6)
+Vs2     s2    0     pwl(0 1.0 2.1u 1.0 2.11u 0.6)
 Rs2     s2    in2   1k
 Vs3     s3    0     1.4
 Rs3     s3    in3   1k
@@ -46,7 +52,7 @@ Rload   pad   0     100k
 Vforce  fv    0     1.0
 Rforce  fv    fr    50
 Srelay  fr    pad   rl    0     relay
-Vrelay  rl    0     pwl(0 0 2.6u 0 2.61u 1)
+Vrelay  rl    0     pwl(0 0 2.4u 0 2.41u 1)
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
@@ -54,15 +60,15 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 .control
 set num_threads=1
 save v(pad) v(in0) v(in1) v(in2) v(in3)
-tran 10n 2.9u uic
-meas tran e0 find v(pad) at=0.79u
+tran 10n 2.7u uic
+meas tran e0 find v(pad) at=0.89u
 meas tran e1 find v(pad) at=1.29u
-meas tran e2 find v(pad) at=1.79u
-meas tran e3 find v(pad) at=2.29u
-meas tran i0 find v(in0) at=0.79u
+meas tran e2 find v(pad) at=1.69u
+meas tran e3 find v(pad) at=2.09u
+meas tran i0 find v(in0) at=0.89u
 meas tran i1 find v(in1) at=1.29u
-meas tran i2 find v(in2) at=1.79u
-meas tran i3 find v(in3) at=2.29u
+meas tran i2 find v(in2) at=1.69u
+meas tran i3 find v(in3) at=2.09u
 let err = vector(4)
 let err[0] = abs(e0 - i0)*1000
 let err[1] = abs(e1 - i1)*1000
@@ -71,7 +77,7 @@ let err[3] = abs(e3 - i3)*1000
 let worst = vecmax(err)
 echo "errors_mv = $&err"
 echo "error_mv = $&worst"
-meas tran forced find v(in2) at=2.89u
+meas tran forced find v(in2) at=2.69u
 let share = (forced - 0.6)/(1.0 - 0.6)
 echo "force_share = $&share"
 .endc

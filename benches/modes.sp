@@ -2,31 +2,35 @@
 
 .include spice/rt_top.sp
 
+* A 1 TOhm shunt on every node: without it the run can stop with a timestep too
+* small at a clock edge, with the trouble on node clk (function bench, ss_cold)
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies, clock and requests
 * ------------------------------------------------------------------------------
 * Supplies ramp from zero and the run starts from zero (uic), because a plain
 * operating point of the whole core does not converge reliably. vddl is lost
-* from 2.9 us to 4.9 us with 100 ns edges.
+* from 2.4 us to 4.4 us with 100 ns edges.
 Vdd     vddh  0     pwl(0 0 100n {vdd})
-Vl      vddl  0     pwl(0 0 100n {vddl} 2.9u {vddl} 3.0u 0 4.9u 0 5.0u {vddl})
+Vl      vddl  0     pwl(0 0 100n {vddl} 2.4u {vddl} 2.5u 0 4.4u 0 4.5u {vddl})
 * The clock's swing follows vddl, as it would from the chip's own logic
 Vtick   tick  0     pulse(0 1 25n 1n 1n 24n 50n)
 Bclk    ck    0     v = v(tick)*v(vddl)
 Rclk    ck    clk   1k
 * The chip's power-on reset holds rst_n low while vddl is away and for 200 ns after
-Vrst    rs    0     pwl(0 0 200n 0 201n {vddl} 2.9u {vddl} 2.901u 0 5.2u 0 5.201u {vddl})
+Vrst    rs    0     pwl(0 0 200n 0 201n {vddl} 2.4u {vddl} 2.401u 0 4.7u 0 4.701u {vddl})
 Rrst    rs    rst_n 1k
 
-* Every 400 ns: idle, observe in1, change to in2, force in2, observe in2, idle,
-* then observe in1 until vddl is lost
-Vobs    ob    0     pwl(0 0 0.4u 0 0.401u {vddl} 2.0u {vddl} 2.001u 0 2.4u 0 2.401u {vddl})
+* Every 300 ns: idle, observe in1, change to in2, force in2, observe in2, idle,
+* then observe in1 for 500 ns until vddl is lost
+Vobs    ob    0     pwl(0 0 0.4u 0 0.401u {vddl} 1.6u {vddl} 1.601u 0 1.9u 0 1.901u {vddl})
 Robs    ob    obs_en 1k
-Vfrc    fe    0     pwl(0 0 1.2u 0 1.201u {vddl} 1.6u {vddl} 1.601u 0)
+Vfrc    fe    0     pwl(0 0 1.0u 0 1.001u {vddl} 1.3u {vddl} 1.301u 0)
 Rfrc    fe    force_en 1k
-Vsel0   sa    0     pwl(0 {vddl} 0.8u {vddl} 0.801u 0 2.4u 0 2.401u {vddl})
+Vsel0   sa    0     pwl(0 {vddl} 0.7u {vddl} 0.701u 0 1.9u 0 1.901u {vddl})
 Rsel0   sa    sel0  1k
-Vsel1   sb    0     pwl(0 0 0.8u 0 0.801u {vddl} 2.4u {vddl} 2.401u 0)
+Vsel1   sb    0     pwl(0 0 0.7u 0 0.701u {vddl} 1.9u {vddl} 1.901u 0)
 Rsel1   sb    sel1  1k
 
 * ------------------------------------------------------------------------------
@@ -49,7 +53,7 @@ Rload   pad   0     100k
 Vforce  fv    0     0.9
 Rforce  fv    fr    50
 Srelay  fr    pad   rl    0     relay
-Vrelay  rl    0     pwl(0 0 1.45u 0 1.46u 1 1.55u 1 1.56u 0)
+Vrelay  rl    0     pwl(0 0 1.2u 0 1.21u 1 1.28u 1 1.29u 0)
 .model relay sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
 Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_top
@@ -58,8 +62,8 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-tran 2n 6.0u uic
-meas tran forced find v(in2) at=1.55u
+tran 10n 5.5u uic
+meas tran forced find v(in2) at=1.28u
 echo "forced_v = $&forced"
 write modes.raw
 .endc

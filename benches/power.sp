@@ -2,6 +2,10 @@
 
 .include spice/rt_top.sp
 
+* A 1 TOhm shunt on every node: without it the run can stop with a timestep too
+* small at a clock edge, with the trouble on node clk (function bench, ss_cold)
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies, clock and requests
 * ------------------------------------------------------------------------------
@@ -39,7 +43,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 .control
 set num_threads=1
 save i(Vdd) i(Vl) v(vddh) v(vddl) v(pad)
-tran 2n 2.3u uic
+tran 10n 2.3u uic
 let draw = -(i(Vdd) + i(Vl))
 let supply = -(v(vddh)*i(Vdd) + v(vddl)*i(Vl))
 meas tran idle_a avg draw from=0.5u to=0.8u

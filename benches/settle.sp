@@ -2,6 +2,10 @@
 
 .include spice/rt_top.sp
 
+* A 1 TOhm shunt on every node: without it the run can stop with a timestep too
+* small at a clock edge, with the trouble on node clk (function bench, ss_cold)
+.option rshunt=1e12
+
 * ------------------------------------------------------------------------------
 * Supplies, clock and requests
 * ------------------------------------------------------------------------------
@@ -42,7 +46,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-tran 2n 1.978u uic
+tran 10n 1.978u uic
 meas tran top max v(pad) from=0.778u to=1.978u
 meas tran bottom min v(pad) from=0.778u to=1.978u
 meas tran high find v(in1) at=1.37u

@@ -6,11 +6,13 @@ rein-tap design review
 =========
 
 The plan was reviewed before any circuit was designed, in passes that had only the
-specification and the plan. Each finding below was worked out by hand from the kit's
+specification and the plan. Each finding R1 to R10 was worked out by hand from the kit's
 model files and the process specification, and the plan was changed as stated. A second
-set of cases (C1 and C2) was raised later against the same plan. No limit was eased.
-The table below gives each case, its severity, the fix and the bench or run that covers it.
-Row names in the last column are rows of ``signoff/reintap.toml``.
+set of cases (C1 and C2) was raised later against the same plan. The first complete
+schematic was then reviewed by reading its netlists and simulating it bench by bench
+(L1 to L7). No limit was eased. The table below gives each case, its severity, the fix
+and the bench or run that covers it. Row names in the last column are rows of
+``signoff/reintap.toml`` unless another configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +44,9 @@ Row names in the last column are rows of ``signoff/reintap.toml``.
      - Without vddl every latch can settle either way, and two channels on at once join a
        5.5 V node to a 0.2 V node.
      - moderate
-     - Each latch has a detector (a weak PMOS against an NMOS gated by vddl) that holds
-       it off while vddl is below about 0.7 V.
+     - rt_ls has a detector (a PMOS from its upper cascode bias against an NMOS gated by
+       vddl, with a MIM from vddh so that it rises with a fast ramp) that holds the latch
+       off while vddl is below about 0.7 V.
      - powerup bench: 1 us and 1 ms vddh ramps over mismatch samples and vddl removed in
        force mode (powerup_current, powerup_stress)
    * - R4
@@ -55,7 +58,8 @@ Row names in the last column are rows of ``signoff/reintap.toml``.
    * - R5
      - Latch contention is worst at ss, -40 C, vddl 1.08 V and vddh 3.6 V.
      - moderate
-     - Latch pull-downs of 6/0.6 um against 0.5/2 um PMOS.
+     - Latch set devices of 24/0.6 um under NMOS cascodes, against 2/0.5 um PMOS over
+       PMOS cascodes.
      - lshift bench at vddh 3.0 and 3.6 V (level_shift_delay)
    * - R6
      - The power budget left out the clamp current.
@@ -98,16 +102,80 @@ Row names in the last column are rows of ``signoff/reintap.toml``.
      - A falling input edge pulls G2 below ground through M2's overlap, so a latch PMOS
        wired to G2 sees more than 3.6 V at vddh 3.6 V.
      - moderate
-     - G2 and G1 are driven through PMOS cascodes gated by vmref, and the G2 pull-down's
-       gate swings only to vmref, so no device that spans vss to vddh touches G2 or G1.
-     - offstate bench at vddh 3.6 V (offstate_stress)
+     - G2 and G1 are driven through PMOS cascodes gated by vmref, and the G2 pull-downs
+       are cascoded at vmref with gates that swing only to vmref, so no device that spans
+       vss to vddh touches G2 or G1.
+     - offstate bench at vddh 3.6 V (offstate_stress), channel-alone offstate bench on
+       the drawn channel (``signoff/rt_channel.toml``)
+   * - L1
+     - vmid is only 0.43 V when vddh reaches 3.0 V on a 1 us ramp at ss_cold, and M1 of a
+       5.5 V input sees 5.07 V for 1.36 us with vddh in range.
+     - serious
+     - Three of vmid's four MIM plates and vmref's plate return to vddh, so a ramp lifts
+       vmid with it, and the follower sinks the excess. The plates carry no current once
+       vddh is steady. vmid is 2.06 to 2.18 V when vddh reaches 3.0 V.
+     - powerup bench, judged from the moment vddh reaches 3.0 V on the 1 us and 1 ms
+       ramps (powerup_stress, mid_rail)
+   * - L2
+     - A latch pull-down that turns off kicks its latch node about 0.3 V below vss, and
+       3.9 V reaches the latch PMOS, the off-level inverter and rt_ls at every select and
+       mode change.
+     - serious
+     - One cascoded level shifter in rt_ls, used by both enables and by every channel.
+       The nodes that a set device kicks touch only cascodes, the cross-coupled and
+       output gates sit on protected nodes, and each output stage pulls up before its
+       pull-down lets go.
+     - lshift bench at every corner (level_shift_stress, level_shift_delay), settle bench
+       (switching_stress), mode bench (mode_stress), powerup bench (powerup_stress)
+   * - L3
+     - No bench judges stress across mode changes.
+     - serious
+     - A mode bench on rt_top: idle, observe, channel change, force, observe, idle, then
+       vddl lost for 2 us and restored while observing, with deselected inputs at 5.5 V
+       and 0.1 V.
+     - mode bench at vddh 3.0 and 3.6 V (mode_stress, mode_thin_oxide_stress), with the
+       pad's return time printed (modes.return_ns)
+   * - L4
+     - The settle bench asks 25 ns before a rising clock edge, the kindest phase.
+     - moderate
+     - Requests now arrive 2 ns after a rising edge, so registration waits almost a
+       whole clock period.
+     - settle bench (settling)
+   * - L5
+     - The phase margin has 3.8 degrees to spare on the schematic before extraction.
+     - moderate
+     - Miller capacitor 2.5 pF, tail 240 uA, nulling resistor 2.6 kOhm. The schematic
+       gives 65.0 degrees at ff_hot and the extracted buffer 64.1 degrees.
+     - loop bench on the extracted buffer (phase_margin here and in
+       ``signoff/rt_buffer.toml``)
+   * - L6
+     - In the dead time M2's turn-off charge takes the floating bus to -0.23 V, the
+       buffer saturates, and the pad waits 60 ns and overshoots.
+     - moderate
+     - G2 falls in two steps, a weak cascoded pull-down over about 50 ns so that M2's
+       charge drains back to the input, then a delayed strong one that holds G2. At
+       ss_cold the bus stays at 0.096 V after a 0.2 V input and settling falls from
+       344 to 294 ns.
+     - settle bench (settling, and settle.excursion_mv, settle.bus_low printed)
+   * - L7
+     - The leak bench holds the bus at its kindest level, the ac bench hides its DC
+       gain, the dcerr bench computes a drift it never prints, and vmref dips when the
+       force switch opens.
+     - minor
+     - leak sweeps the bus over 0.1 to 1.5 V and prints the worst (0.21 nA at 0.1 V,
+       ff_hot), ac prints its DC gain and dcerr its drift. The force switch is now an
+       NMOS alone whose gate does not load vmref.
+     - leak bench (bus_leakage_stretch), ac bench (ac.dc_gain_db), dcerr bench
+       (dcerr.drift_mv), mode bench (mode_stress)
 
 2. Failures met during design
 =============================
 
-Each entry gives what was seen, its cause and its fix. Every figure here comes from a
-schematic simulation, a ``signoff sim`` run of the bench named or a block run of the
-schematic, since nothing is drawn yet.
+Each entry gives what was seen, its cause and its fix, in the order met. Every figure
+comes from a ``signoff sim`` run of the bench named, or from a block run of the same
+netlists, at the corner named. Entries up to the mid-rail start-up were met on the
+schematic before anything was drawn. Later ones say whether the buffer or the channel was
+simulated extracted.
 
 **Operating point of rt_core.** A plain ``.op`` of the whole core ended with every node
 at NaN in about half of the mismatch samples. Whether it converged changed even when a
@@ -141,7 +209,11 @@ resolve finer steps.
 
 **Timestep too small at the buffer enable.** The power bench stopped with a timestep of
 6e-22 s at the clock edge that enables the buffer. The benches that run the sequencer
-now limit the step to 0.25 ns, which costs about a third more time.
+first limited the step to 0.25 ns. Without that limit the function bench stopped the same
+way at the force request, with the trouble on node clk, the 1 kOhm-driven clock input
+that saw only gate capacitance. rt_top now carries estimated wire loads on its logic
+inputs (20 fF) and on the sequencer's outputs (10 fF), the benches run with free steps,
+and the function bench takes under 3 CPU-minutes at tt instead of 7.
 
 **Buffer gain at 0.1 V.** The first buffer gave 33 to 45 dB at 0.1 V, because the output
 NMOS has only 0.1 V across it there. The output device was made 3000/0.6 um so that it
@@ -172,8 +244,9 @@ switching.
 
 **Latch node below ground when a channel is deselected.** The same run showed a channel
 latch node at about -0.3 V for about 1 ns as its logic input fell, through the
-pull-down's gate-drain overlap, so the latch PMOS saw 3.9 V. NMOS cascodes at vmref now
-protect the pull-downs but not the PMOS. This case is open (switching_stress, attempt 1).
+pull-down's gate-drain overlap, so the latch PMOS saw 3.9 V. NMOS cascodes at vmref
+protected the pull-downs but not the PMOS. The cascoded level shifter of L2 removed the
+case (settle bench, ff_hot: 3.896 V before, 3.499 V after).
 
 **Loop bench with the mid-rail generator.** Adding rt_vmid to the loop bench made its
 operating point fail at ss_cold, and the transient fallback left the 1 GH and 1 F loop
@@ -195,4 +268,79 @@ from that moment (powerup bench). The plates carry no current once vddh is stead
 
 **dcerr sample stopped.** One mismatch sample at ss_cold and 0.1 V stopped with a
 timestep too small while its latches settled during the supply ramp. The dcerr and
-deselect benches now limit the step to 2 ns.
+deselect benches limit the step (now 5 ns and 2 ns).
+
+**Slower G2 fall alone (L6, first attempt).** A 0.5/1.2 um G2 pull-down, with or without a
+weaker G1 pull-down, kept the bus at 0.10 V after a 0.2 V input at ss_cold (it had fallen
+to -0.21 V) and cut settling from 353 to 291 ns. But a weak G1 pull-down let a rising
+5.5 V edge lift G1 and put 3.84 V on it, and a weak G2 pull-down alone raised the pad
+disturbance from 0.32 to 1.75 mV with 3.601 V on the channel's swb inverter (offstate
+bench, ff_hot, 3.6 V). Both changes were undone. The two-step G2 fall of L6 keeps the
+strong hold once G2 is down (0.33 mV, 3.193 V in the same run).
+
+**Buffer margin cost bandwidth.** A larger Miller capacitor alone took the 0.1 V
+bandwidth at ss_hot to 15.2 to 16.9 MHz. The tail current was raised with it to hold
+gm1/Cc, which put the mirror device XM4 at the edge of saturation at ss_hot (vds 0.188 V
+against vdsat 0.200 V). The cascode bias device XMB2 was resized to the cascodes' current
+density (block operating-point runs of the buffer schematic).
+
+**Buffer layout.** Under $PYTHON_EXE ``import pya`` succeeds, so the kit's PCell library
+was not loaded and every PCell call returned nothing; the script now loads the library
+whenever SG13_dev is missing. The kit's DRC deck derives a buried layer from NWell shrunk
+by 1 um, which left a 0.76 um notch (NBL.b) against the well-tap ring, so the NWell was
+widened. Lone gate contact pads were below the Metal1 minimum area (M1.d) and one pin
+box was wider than its Metal3 wire (Pin.f_M3).
+
+**Level-shifter redesign.** The first cascoded latch stalled with both sides near 1.8 V
+(lshift, ss_cold, 3.0 V), because body effect lifted the PMOS cascodes' floor; their wells
+were tied to their sources and they were widened to 12 um. ``out`` dipped 12 mV below vss
+when its pull-down released before its pull-up acted, fixed by copies of the latch nodes
+that fall late. en_b rose 7.6 mV above vddh at enable, fixed by an early pull on outb
+from the logic input. A fast vddh ramp at ff_hot put 886 uA between inputs, because every
+latch came up on before the detector acted; a MIM from vddh now lifts the detector with
+the ramp. The forced channel stayed on after vddl was lost (333 uA), until the hold device
+grew to 12 um and the detector was fed from the upper cascode bias. A long detector PMOS
+gated from the lower cascode bias let its drain be kicked to -1.0 V (4.6 V across it,
+lshift, ff_hot), so it was moved off that bias.
+
+**vmid plates.** Returning every vmref plate to vddh made vmref and vmid overshoot to
+2.27 V at ss_cold; a 22 x 22 um plate to vss brought them to 2.19 V. A DC sweep of the
+bus after ``optran`` in the leak bench returned zero node voltages past its first point,
+so the bench now takes one operating point per level.
+
+**Channel layout.** The first DRC run found Metal2 notches between via pads on 0.3 um
+tracks, a via pad 0.195 um from the vmid track, notches at a Metal5 tab and a TopMetal1
+strap, TGO.a at the tap ends and M1.d on narrow strip pads. With the first layout the pad
+disturbance at ff_hot and 3.6 V rose from 0.33 mV (schematic) to 3.07 mV, from 10.9 fF of
+mid-to-bus wiring where Metal2 straps crossed M2's fingers. The bus and input now sit on
+Metal1 bars beyond the gate ends, which gives 2.40 mV. What remains is M2's own strip
+coupling.
+
+**Extracted netlists slowed every bench.** Magic extracts each finger as a device, 381 in
+the buffer and 108 in the channel against 20 and 54 in the schematics, and a dcerr run
+took 20 s instead of 8. ``make extract`` merges parallel fingers of equal size and nets
+into one instance with m, keeping each net's junction area and perimeter in total, and
+signoff checks that netlist against the schematic. The phase margin on it equals Magic's
+to 0.1 mdeg (64.0851 deg, ff_hot).
+
+**Buffer latched through the force switch (crossed corners).** With ff transistors and wcs
+passives at -40 C and 3.6 V, observe_bandwidth read 7.4 MHz, and 11.3 MHz at sf, -40 C,
+3.6 V. At 1.5 V the buffer sat at the top rail with the bus at 3.3 V and the observed
+input pulled to 2.3 V. The force switch's PMOS, off with its gate at vmref (2.43 V
+there), conducted once outi rose a threshold above vmref, and closed a loop from the
+buffer's output to its own input. The force switch is now a 300/0.6 um NMOS alone, which
+gives 26.5 and 28.8 MHz at those corners and 265 Ohm of force resistance at ss_hot
+(292 Ohm before).
+
+**Disabled buffer kicked by the force switch.** When vddl is lost in force mode, and when
+force mode is entered, the force switch's channel charge moves outi, and the 2.5 pF Miller
+capacitor takes x below vss while XMS3 holds it with vddh on its gate (powerup bench,
+ff_hot: 3.618 V; mode bench, ff_hot, 3.6 V: 3.649 V). XMS1 and XM6 also span the full
+rail while the buffer is disabled. A 20 kOhm rppd in series with the switch's gate brought
+the vddl-loss figure to 3.605 V.
+
+**Pad overshoot on a large select change.** On the settle bench's 0.2 to 1.4 V change the
+pad overshoots by 0.28 to 0.36 V before it settles. The output stage limits the slew
+(1 mA into 30 pF), and once outi arrives the 240 uA tail must recharge XM5's gate of
+about 8 pF. Settling is still 294 ns at ss_cold against 400 ns, and the excursion is
+printed by the settle bench (settle.excursion_mv). No change was made.
