@@ -136,14 +136,15 @@ def bus(layer, x1, x2, y, width=1.0):
 
 LEFT = 8.0                 # left edge of the device rows
 VSS_X = 2.0                # vertical vss strap joining every substrate tap row
-EN_B_X = 1.0               # en_b trunk on Metal3
+DIS_X = 1.0                # trunk of XMS3's gate on Metal3
 RAIL_BOT = 0.0             # bottom substrate tap row
 OUT5_Y = 2.0               # XM5
 TAP_MID = 23.3             # substrate taps above XM5
 WELL_BOT = 25.0
 OUT6_Y = 26.0              # XM6
 RAIL_VDD = 32.0            # well tap row
-BIAS_Y = 34.0              # XMT and the bias devices
+BIAS_Y = 34.0              # XMT, the bias devices, XMC1, XMC2 and XMC6
+GEN_Y = 43.0               # XMS4 and XMS5, above the bias row
 PAIR_BOT = 42.0            # input quad, lower row
 PAIR_TOP = 63.5            # input quad, upper row
 WELL_TOP = 87.65
@@ -158,7 +159,9 @@ TAIL_NETS = (11.5, 26.5)
 INP_X, INN_X = 29.0, 30.0
 S3_X, S4_X = 40.0, 45.0
 PB_X = 40.0
-OUT_XS = (60.0, 100.0, 140.0)
+VSS_COLUMN = 65.1          # from the cascodes' gate bar down to TAP_MID
+OUT_XS = (68.0, 75.0, 82.0)
+OC_XS = (71.5, 78.5)
 VCN_X = 150.0
 SB_X = 152.0
 
@@ -195,12 +198,8 @@ for half in xm6:
     for index in range(0, half.ng + 1, 2):
         half.run(index, RAIL_VDD + 0.5)
     half.down(range(1, half.ng + 1, 2), OUT6_Y + 2.5)
-out6_bus = OUT6_Y + 2.5
-bus("Metal2", LEFT, xm6[1].x1, out6_bus)
-for x in OUT_XS:
-    via(x, out5_bus, 2, 3)
-    via(x, out6_bus, 2, 3)
-    vwire("Metal3", x, out5_bus, out6_bus)
+oc_bus = OUT6_Y + 2.5
+bus("Metal2", LEFT, xm6[1].x1, oc_bus)
 
 # well tap row
 tap("ntap1", LEFT, RAIL_VDD, xm6[1].x1 - LEFT, 1.0)
@@ -208,7 +207,7 @@ rect("Metal1", 5.58, RAIL_VDD + 0.05, xm6[1].x1, RAIL_VDD + 0.95)
 label("Metal1", "vddh", 100.0, RAIL_VDD + 0.5)
 
 # disable clamp beside XM5, drain to the XM5 gate bar
-xms3 = Mos("nmosHV", 2, 0.6, 1, 4.5, OUT5_Y)
+xms3 = Mos("nmosHV", 4, 0.6, 1, 4.5, OUT5_Y)
 gate_x, gate_y = xms3.side_gate()
 xms3.run(0, RAIL_BOT + 0.5)
 via(xms3.strips[1], OUT5_Y + 1.0, 1, 2)
@@ -216,8 +215,8 @@ vwire("Metal2", xms3.strips[1], OUT5_Y + 1.0, x_bar_y)
 hwire("Metal2", xms3.strips[1], 9.0, x_bar_y)
 via(9.0, x_bar_y, 1, 2)
 via(gate_x, gate_y, 1, 2)
-hwire("Metal2", EN_B_X, gate_x, gate_y)
-via(EN_B_X, gate_y, 2, 3)
+hwire("Metal2", DIS_X, gate_x, gate_y)
+via(DIS_X, gate_y, 2, 3)
 
 # ------------------------------------------------------------------------------
 # Tail, bias and enable devices
@@ -228,6 +227,9 @@ xmb0 = Mos("pmosHV", 10, 1.0, 2, 44.0, BIAS_Y)
 xmb1 = Mos("pmosHV", 10, 1.0, 2, 49.0, BIAS_Y)
 xms2 = Mos("pmosHV", 0.5, 2.0, 1, 54.0, BIAS_Y)
 xms1 = Mos("pmosHV", 4, 0.5, 1, 59.0, BIAS_Y)
+xmc1 = Mos("pmosHV", 5, 0.5, 1, 61.0, BIAS_Y)
+xmc2 = Mos("pmosHV", 5, 0.5, 1, 63.0, BIAS_Y)
+xmc6 = Mos("pmosHV", 100, 0.5, 20, 66.0, BIAS_Y)
 
 # pb bar over XMT, XMB0 and XMB1, run on to XMS1
 pb_y = xmt.gate("top", x_to=xmb0.x0 + 0.5)
@@ -260,26 +262,85 @@ via(xms2.fingers[0], en_y, 1, 3)
 vwire("Metal3", xms2.fingers[0], en_y, en_y + 3.0)
 label("Metal3", "en", xms2.fingers[0], en_y + 2.5, size=0.28)
 
-# ibias on XMS1's source
+# ------------------------------------------------------------------------------
+# Cascodes with their gates on vss: XMS1's, XMB1's and XM6's
+# ------------------------------------------------------------------------------
+
+# one vss bar over all three, down to the substrate taps above XM5
+vss_bar = xmc1.gate("top", x_to=xmc6.x1)
+for device in (xmc2, xmc6):
+    device.gate("top", x_from=device.x0 + 0.3)
+via(VSS_COLUMN, vss_bar, 1, 3)
+via(VSS_COLUMN, TAP_MID + 0.5, 1, 3)
+vwire("Metal3", VSS_COLUMN, TAP_MID + 0.5, vss_bar)
+
+# sw from XMS1's source to XMC1, ibias on XMC1's drain
 via(xms1.strips[0], BIAS_Y + 1.0, 1, 2)
-rect("Metal2", xms1.strips[0] - 0.15, BIAS_Y + 0.4, xms1.strips[0] + 0.15, BIAS_Y + 1.4)
-label("Metal2", "ibias", xms1.strips[0], BIAS_Y + 0.8, size=0.28)
+via(xmc1.strips[0], BIAS_Y + 1.0, 1, 2)
+hwire("Metal2", xms1.strips[0], xmc1.strips[0], BIAS_Y + 1.0)
+ibias_y = BIAS_Y + 2.5
+via(xmc1.strips[1], ibias_y, 1, 3)
+label("Metal3", "ibias", xmc1.strips[1], ibias_y + 1.5, size=0.28)
 
-# en_b from XMS1's gate to the trunk down to XMS3
-en_b_x, en_b_y = xms1.side_gate()
-via(en_b_x, en_b_y, 1, 4)
-hwire("Metal4", EN_B_X, en_b_x, en_b_y)
-via(EN_B_X, en_b_y, 3, 4)
-vwire("Metal3", EN_B_X, gate_y, en_b_y)
-label("Metal3", "en_b", EN_B_X, 20.0, size=0.28)
-
-# vcn from XMB1's drain, on Metal4 across to XMB2
+# vcb on Metal4 from XMB1's drain to XMC2, vcn on from XMC2 to XMB2
 vcn_y = BIAS_Y + 7.5
 via(xmb1.strips[1], BIAS_Y + 2.5, 1, 3)
 vwire("Metal3", xmb1.strips[1], BIAS_Y + 2.5, vcn_y)
 via(xmb1.strips[1], vcn_y, 3, 4)
-hwire("Metal4", xmb1.strips[1], VCN_X, vcn_y)
+hwire("Metal4", xmb1.strips[1], xmc2.strips[0], vcn_y)
+for index, y in ((0, BIAS_Y + 2.5), (1, BIAS_Y + 3.0)):
+    via(xmc2.strips[index], y, 1, 3)
+    vwire("Metal3", xmc2.strips[index], y, vcn_y)
+    via(xmc2.strips[index], vcn_y, 3, 4)
+hwire("Metal4", xmc2.strips[1], VCN_X, vcn_y)
 via(VCN_X, vcn_y, 3, 4)
+
+# XMC6: oc on the even strips, out on the odd ones
+oc_row, out_row = BIAS_Y + 1.0, BIAS_Y + 3.5
+xmc6.down(range(0, xmc6.ng + 1, 2), oc_row)
+xmc6.down(range(1, xmc6.ng + 1, 2), out_row)
+bus("Metal2", xmc6.strips[0] - 0.2, xmc6.strips[-1] + 0.2, oc_row)
+bus("Metal2", xmc6.strips[0] - 0.2, xmc6.strips[-1] + 0.2, out_row)
+for x in OC_XS:
+    vwire("Metal2", x, oc_bus, oc_row, width=1.0)
+for x in OUT_XS:
+    via(x, out5_bus, 2, 3)
+    via(x, out_row, 2, 3)
+    vwire("Metal3", x, out5_bus, out_row)
+
+# ------------------------------------------------------------------------------
+# Gate of XMS3: XMS4 lifts it from en_b, XMS5 grounds it from ibias
+# ------------------------------------------------------------------------------
+
+xms4 = Mos("nmosHV", 1, 0.6, 1, 57.0, GEN_Y)
+xms5 = Mos("nmosHV", 0.5, 4.0, 1, 59.5, GEN_Y)
+
+# en_b from XMS1's gate up to XMS4's gate and drain
+en_b_x, en_b_y = xms1.side_gate()
+via(en_b_x, en_b_y, 1, 3)
+jog_y = GEN_Y - 0.8
+vwire("Metal3", en_b_x, en_b_y, jog_y)
+hwire("Metal3", xms4.strips[0], en_b_x, jog_y)
+via(xms4.strips[0], jog_y, 1, 3)
+diode_x, diode_y = xms4.side_gate()
+xms4.run(0, jog_y)
+xms4.run(0, diode_y + 0.13)
+hwire("Metal1", diode_x, xms4.strips[0] + 0.08, diode_y, width=0.26)
+label("Metal3", "en_b", en_b_x, en_b_y + 2.0, size=0.28)
+
+# ibias on XMS5's gate, vss on its source from the cascodes' bar
+ibias_gate = xms5.gate("top")
+vwire("Metal3", xmc1.strips[1], ibias_y, ibias_gate)
+via(xmc1.strips[1], ibias_gate, 1, 3)
+xms5.run(1, vss_bar)
+
+# dis between the two, on Metal4 to the trunk down to XMS3
+dis_y = GEN_Y + 0.25
+hwire("Metal1", xms4.strips[1], xms5.strips[0], dis_y)
+via(xms5.strips[0], dis_y, 1, 4)
+hwire("Metal4", DIS_X, xms5.strips[0], dis_y)
+via(DIS_X, dis_y, 3, 4)
+vwire("Metal3", DIS_X, gate_y, dis_y)
 
 # ------------------------------------------------------------------------------
 # Input quad: ABBA over BAAB, a dummy at each row end, a well-tap ring
@@ -467,12 +528,13 @@ pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "
 rect("NWell", 4.85, WELL_BOT, 148.0, 40.0)
 rect("NWell", 4.85, 39.5, 35.5, WELL_TOP)
 rect("pSD", LEFT - 0.18, OUT6_Y - 0.4, xm6[1].x1 + 0.18, OUT6_Y + 5.4)
-rect("pSD", LEFT - 0.18, BIAS_Y - 0.4, xms1.x1 + 0.18, BIAS_Y + 5.4)
+rect("pSD", LEFT - 0.18, BIAS_Y - 0.4, xmc6.x1 + 0.18, BIAS_Y + 5.4)
 rect("pSD", LEFT - 0.18, PAIR_BOT - 0.4, unit_x[-1] + UNIT + 2.36, PAIR_BOT + 20.4)
 rect("pSD", LEFT - 0.18, PAIR_TOP - 0.4, unit_x[-1] + UNIT + 2.36, PAIR_TOP + 20.4)
 rect("ThickGateOx", 1.2, RAIL_BOT - 0.6, 157.0, 24.6)
 rect("ThickGateOx", 4.3, 24.6, 148.6, 40.6)
 rect("ThickGateOx", 4.3, 40.6, 36.2, TAP_UP - 0.4)
+rect("ThickGateOx", 55.5, 40.6, 65.2, GEN_Y + 2.0)
 rect("ThickGateOx", 1.2, TAP_UP - 0.4, 151.5, RAIL_TOP + 1.6)
 rect("ThickGateOx", 151.5, TAP_UP - 0.4, 154.4, TAP_UP + 1.5)
 

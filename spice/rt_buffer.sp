@@ -13,11 +13,17 @@ XMB0   pb    pb    vddh  vddh  sg13_hv_pmos w=10u  l=1u   ng=2   ; unit of every
 
 * The series switch opens the sink path while disabled, so the pull-up does not
 * fight rt_bias and pb sits at vddh with every PMOS source off.
-XMS1   pb    en_b  ibias vddh  sg13_hv_pmos w=4u   l=0.5u ng=1    ; 20 uA with 60 mV drop
+XMS1   pb    en_b  sw    vddh  sg13_hv_pmos w=4u   l=0.5u ng=1    ; 20 uA with 60 mV drop
 XMS2   pb    en    vddh  vddh  sg13_hv_pmos w=0.5u l=2u   ng=1    ; only holds pb at vddh, weak to keep the operating point tractable
 
+* While disabled, pb sits at vddh and ibias, vcn and outi can sit at vss. Each
+* PMOS between them gets a cascode with its gate on vss, whose source stops a
+* threshold above vss, so no device holds the full rail when a node is kicked.
+XMC1   sw    vss   ibias vddh  sg13_hv_pmos w=5u   l=0.5u ng=1    ; series switch's cascode
+
 * cascode bias
-XMB1   vcn   pb    vddh  vddh  sg13_hv_pmos w=10u  l=1u   ng=2   ; one unit, 20 uA
+XMB1   vcb   pb    vddh  vddh  sg13_hv_pmos w=10u  l=1u   ng=2   ; one unit, 20 uA
+XMC2   vcn   vss   vcb   vddh  sg13_hv_pmos w=5u   l=0.5u ng=1    ; XMB1's cascode
 XMB2   vcn   vcn   sb    vss   sg13_hv_nmos w=80u  l=2u   ng=4   ; density of XM3C so vcn tracks its gate
 XRB    sb    vss   vss   rppd  w=1u   l=46u                      ; 12 kOhm, 0.24 V on the bottom mirror
 
@@ -48,7 +54,8 @@ XM4    s4    d2    vss   vss   sg13_hv_nmos w=120u l=1.2u ng=12  ; mate of XM3
 
 * XM5 runs near weak inversion so that it keeps a gain of about 5 at 0.1 V and 125 C.
 XM5    out   x     vss   vss   sg13_hv_nmos w=3000u l=0.6u ng=150 ; 1 mA at 0.3 uA/um
-XM6    out   pb    vddh  vddh  sg13_hv_pmos w=500u l=1u   ng=100 ; fifty units, 1 mA for 20 V/us at the pad
+XM6    oc    pb    vddh  vddh  sg13_hv_pmos w=500u l=1u   ng=100 ; fifty units, 1 mA for 20 V/us at the pad
+XMC6   out   vss   oc    vddh  sg13_hv_pmos w=100u l=0.5u ng=20 ; XM6's cascode, narrow because above 1 V it is in triode and its channel loads out
 
 * compensation
 * XCC is made large against XM5's gate so that the output pole is split well
@@ -58,6 +65,11 @@ XRZ    x     xc    vss   rppd  w=2u   l=20u                      ; 2.6 kOhm, zer
 XCC    xc    out   cap_cmim w=41u l=41u                          ; 2.5 pF
 
 * disable clamp
-XMS3   x     en_b  vss   vss   sg13_hv_nmos w=2u   l=0.6u ng=1    ; holds XM5 off while disabled
+* The Miller capacitor kicks x below vss when outi moves, so the clamp's gate
+* must stay well below vddh. XMS4 lifts it to a threshold below en_b while
+* disabled, and XMS5 grounds it once ibias carries current.
+XMS3   x     dis   vss   vss   sg13_hv_nmos w=4u   l=0.6u ng=1    ; holds XM5 off while disabled
+XMS4   en_b  en_b  dis   vss   sg13_hv_nmos w=1u   l=0.6u ng=1
+XMS5   dis   ibias vss   vss   sg13_hv_nmos w=0.5u l=4u   ng=1    ; weak, so XMS4 wins while ibias falls
 
 .ends rt_buffer
