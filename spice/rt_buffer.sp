@@ -55,7 +55,7 @@ XM4    s4    d2    vss   vss   sg13_hv_nmos w=120u l=1.2u ng=12  ; mate of XM3
 * XM5 runs near weak inversion so that it keeps a gain of about 5 at 0.1 V and 125 C.
 XM5    out   x     vss   vss   sg13_hv_nmos w=3000u l=0.6u ng=150 ; 1 mA at 0.3 uA/um
 XM6    oc    pb    vddh  vddh  sg13_hv_pmos w=500u l=1u   ng=100 ; fifty units, 1 mA for 20 V/us at the pad
-XMC6   out   vss   oc    vddh  sg13_hv_pmos w=100u l=0.5u ng=20 ; XM6's cascode, narrow because above 1 V it is in triode and its channel loads out
+XMC6   out   vss   oc    vddh  sg13_hv_pmos w=100u l=0.5u ng=20 ; XM6's cascode, narrow because at the top of the range it is in triode and its channel loads out
 
 * compensation
 * XCC is made large against XM5's gate so that the output pole is split well
