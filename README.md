@@ -58,10 +58,12 @@ Figures still unmet, and parts not yet built, are listed with their reasons in
 
 ## Building and signing off
 
-The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys with the
-IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`,
-the group's sign-off command. Only a run of `signoff` whose last line is `SIGNOFF PASS`
-is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys, Magic,
+netgen and KLayout with the IHP SG13G2 PDK under `PDK_ROOT`, a Python with the klayout
+module in `PYTHON_EXE` for the layout scripts and the PDK's DRC deck, Python 3 with numpy,
+scipy and pytest, and `signoff`, the group's sign-off command. Only a run of `signoff`
+whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
 
 On a fresh machine, the main job (installation, build, tests and sign-off) is
 
@@ -71,8 +73,12 @@ and the test command, which `.ci/run` calls, is
 
     make test
 
-`make test` runs the measurement code's tests (pytest) and then `signoff run
-signoff/reintap.toml`, whole.
+`make test` builds the sequencer netlist, both layouts and their extractions, runs the
+tests of the project's Python (pytest), and then runs `signoff run`, whole, on
+`signoff/reintap.toml` (the whole IP), `signoff/rt_buffer.toml` (the drawn buffer) and
+`signoff/rt_channel.toml` (the drawn channel).
+
+The make targets are listed below.
 
 | Target | What it does |
 |---|---|
@@ -80,18 +86,25 @@ signoff/reintap.toml`, whole.
 | `make sim CORNER=ss_hot TEMP=-40 BENCH=settle` | one bench at one corner (default: the function bench at tt) |
 | `make stress` | the off-state and force benches, with the stress figure of every device |
 | `make mc` | the DC-error bench over 30 mismatch samples at 0.1, 0.8 and 1.5 V |
+| `make layout` | runs `layout/rt_buffer.py` and `layout/rt_channel.py`, writing the GDS under `build/layout` |
+| `make drc` | the PDK's KLayout DRC deck on each layout, one thread, failing on any error |
+| `make lvs` | LVS of each drawn block through `signoff` |
+| `make extract` | capacitance extraction through `signoff extract`, then the parallel fingers merged into `build/reduced` |
+| `make png` | redraws `doc/rt_buffer_layout.png` and `doc/rt_channel_layout.png` |
+| `make crossed` | each block's shortest bench at the crossed corners, outside CI (`build/crossed/summary.txt`) |
 | `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
-| `make test` | the tests and the whole sign-off |
+| `make test` | the tests and the whole sign-off of all three configurations |
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the levels rt_core and rt_top |
+| `layout/` | one klayout.db script a drawn block (rt_buffer, rt_channel with its level shifter) |
 | `rtl/` | the sequencer and its testbenches |
 | `benches/` | ngspice decks, one a bench |
 | `measure/` | settling-time and device-stress measurement (Python) |
-| `scripts/` | synthesis, SPICE conversion of the sequencer, logic bench |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and converter, test inputs, planted faults |
-| `doc/` | design review and design notes |
+| `scripts/` | synthesis, SPICE conversion of the sequencer, logic bench, finger merge, layout pictures, crossed corners |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | tests of the measurement code and scripts, test inputs, planted faults |
+| `doc/` | design review, design notes and layout pictures |
