@@ -168,7 +168,97 @@ and the bench or run that covers it. Row names in the last column are rows of
      - leak bench (bus_leakage_stretch), ac bench (ac.dc_gain_db), dcerr bench
        (dcerr.drift_mv), mode bench (mode_stress)
 
-2. Failures met during design
+2. Crossed corners
+==================
+
+The four sign-off corners pair slow transistors with a low supply and fast ones with a
+high supply. Each block's shortest bench was also run once, outside CI, at the crossings
+that the specification's ranges allow: sf and fs transistors at -40 and 125 C, each at
+vddh 3.0 V with vddl 1.08 V and at vddh 3.6 V with vddl 1.32 V, and passives against
+transistors (ss transistors with bcs passives, ff transistors with wcs passives, each at
+-40 and 125 C, 3.0 V and 3.6 V respectively). ``make crossed`` runs them and writes
+``build/crossed/summary.txt``. The benches run are listed below with the blocks they
+judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 35 50
+
+   * - Bench
+     - Blocks
+     - Rows judged
+   * - lshift
+     - rt_ls, rt_channel
+     - level_shift_delay, level_shift_stress, level_shift_thin_oxide_stress
+   * - leak
+     - rt_channel
+     - bus_leakage_stretch (at 125 C whatever the corner)
+   * - vmid
+     - rt_vmid, rt_bias
+     - mid_rail
+   * - loop
+     - rt_buffer
+     - phase_margin, phase_margin_at_0v1
+   * - ac
+     - rt_buffer, rt_pad, rt_channel
+     - observe_bandwidth, bandwidth_at_0v1, bandwidth_stretch
+   * - offstate
+     - rt_channel, rt_core
+     - offstate_disturb, offstate_stress, thin_oxide_stress
+   * - force
+     - rt_pad
+     - force_ron
+
+The first run (buffer extracted, channel schematic) missed observe_bandwidth at two
+corners: 7.4 MHz with ff transistors and wcs passives at -40 C, and 11.3 MHz with sf
+transistors at -40 C and 3.6 V. At 1.5 V the buffer had latched at its top rail through
+the force switch's PMOS (section 3). After the force switch became an NMOS alone, the
+second run, on the tree that CI signs off with the buffer and the channel extracted, met
+every binding and own row at all twelve crossings. The table below gives the range of
+each row over them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Row
+     - Lowest
+     - Highest
+   * - observe_bandwidth (and bandwidth_at_0v1)
+     - 19.9 MHz (ff, wcs, 125 C)
+     - 30.3 MHz (ss, bcs, -40 C)
+   * - phase_margin
+     - 63.4 deg (ss, bcs, 125 C)
+     - 67.4 deg (ff, wcs, 125 C)
+   * - phase_margin_at_0v1
+     - 68.8 deg (ss, bcs, -40 C)
+     - 79.2 deg (ff, wcs, 125 C)
+   * - mid_rail
+     - 2.015 V (sf, 125 C, 3.0 V)
+     - 2.521 V (fs, -40 C, 3.6 V)
+   * - offstate_stress
+     - 3.059 V (fs, -40 C, 3.6 V)
+     - 3.467 V (sf, 125 C, 3.0 V)
+   * - offstate_disturb
+     - 1.80 mV (fs, 125 C, 3.0 V)
+     - 2.54 mV (sf, -40 C, 3.6 V)
+   * - level_shift_delay
+     - 2.8 ns (ff, wcs, -40 C)
+     - 8.5 ns (ss, bcs, -40 C)
+   * - level_shift_stress
+     - 2.901 V (sf, 125 C, 3.0 V)
+     - 3.501 V (sf, -40 C, 3.6 V)
+   * - force_ron
+     - 132 Ohm (fs, -40 C, 3.6 V)
+     - 245 Ohm (ss, bcs, 125 C)
+   * - bus_leakage_stretch
+     - 0.022 nA (ss, bcs)
+     - 0.207 nA (ff, wcs)
+
+The bandwidth stretch row (25 MHz) is missed at the six crossings at 125 C, from 19.9 to
+22.6 MHz, as it is at the sign-off corners. Thin-oxide stress stays at or below 1.33 V.
+
+3. Failures met during design
 =============================
 
 Each entry gives what was seen, its cause and its fix, in the order met. Every figure
@@ -337,7 +427,23 @@ force mode is entered, the force switch's channel charge moves outi, and the 2.5
 capacitor takes x below vss while XMS3 holds it with vddh on its gate (powerup bench,
 ff_hot: 3.618 V; mode bench, ff_hot, 3.6 V: 3.649 V). XMS1 and XM6 also span the full
 rail while the buffer is disabled. A 20 kOhm rppd in series with the switch's gate brought
-the vddl-loss figure to 3.605 V.
+the vddl-loss figure to 3.605 V. The disabled buffer now keeps every device off the full
+rail: XMS3's gate comes from a node a threshold below en_b (XMS4, released by XMS5 once
+ibias carries current), and XMS1, the cascode bias device XMB1 and the output PMOS XM6
+each have a PMOS cascode with its gate on vss, whose source stops a threshold above vss.
+The vddl-loss figure is 3.226 V and the mode bench's 3.448 V at ff_hot and 3.6 V, with no
+buffer device among the five worst. The lowest extracted phase margin moved from 64.09 to
+63.79 deg (ff_hot).
+
+**Slow first enable at ss_cold.** With the stage-by-stage timing of the shorter function
+bench, the first observed input after power-up (0.2 V) was not yet at the pad 390 ns after
+the request at ss_cold: the pad sat at 1 mV for 300 ns. The buffer's cascode bias vcn
+starts from vss when the buffer is enabled and charges about 9 pF of cascode gates with
+20 uA, and until it is up the mirror cannot sink the pair's current. The function bench's
+first phase now waits 600 ns (error 1.6 mV at ss_cold). A faster wake-up (a start-up
+path or a bias kept alive while disabled) is not built; the time from a buffer enable to
+a settled pad is therefore up to about 0.5 us at ss_cold, and also applies when force
+mode ends.
 
 **Pad overshoot on a large select change.** On the settle bench's 0.2 to 1.4 V change the
 pad overshoots by 0.28 to 0.36 V before it settles. The output stage limits the slew
