@@ -450,3 +450,28 @@ pad overshoots by 0.28 to 0.36 V before it settles. The output stage limits the 
 (1 mA into 30 pF), and once outi arrives the 240 uA tail must recharge XM5's gate of
 about 8 pF. Settling is still 294 ns at ss_cold against 400 ns, and the excursion is
 printed by the settle bench (settle.excursion_mv). No change was made.
+
+4. Open points
+==============
+
+These were seen in the runs named above and are not covered by a row of the
+specification; none of them is mended yet.
+
+- **Wake-up time.** The time from a buffer enable to a settled pad is up to about 0.5 us
+  at ss_cold (section 3, slow first enable). No row asks for it; a user who leaves force
+  mode or enables observe mode should wait that long.
+- **Pad overshoot.** The settle bench's 0.2 to 1.4 V change overshoots the pad by up to
+  0.36 V (settle.excursion_mv). A node that the tester drives from the pad through another
+  path would see it.
+- **Stress margin in the mode bench.** The largest device voltage over the mode bench is
+  3.448 V at ff_hot and 3.6 V, across XMS1 when the buffer is enabled again after vddl
+  returns; 0.15 V is left to the 3.6 V row.
+- **Disturbance margin.** The extracted channel gives 2.40 mV of off-state disturbance at
+  ff_hot and 3.6 V against 5 mV, most of it M2's own strip coupling. A second drawn
+  channel next to it on the bus would add its own share; only one channel is drawn.
+- **Latch halves in the channel layout.** The level shifter's two latch halves are
+  mirrored, but their neighbours differ (one half lies next to the G2 drivers). The
+  extracted delay met the row at every corner; no mismatch run was made on the drawn
+  channel.
+- **Fast supply ramps.** The powerup bench ramps vddh in 1 us. A faster ramp, or vddh
+  rising while vddl is already up, is not simulated.
