@@ -19,10 +19,14 @@ Vl      vddl  0     pwl(0 {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
 * ------------------------------------------------------------------------------
 * The sequencer never changes state in these runs. Its outputs are low while
 * vddl is absent, and in force mode they collapse with vddl when it is lost, so
-* logic-level sources that follow vddl stand in for them.
+* logic-level sources that follow vddl stand in for them. The two that toggle carry
+* 50 fF of wire: without it the run stopped with a timestep too small on node ch2
+* when vddl was lost (ss_cold).
 Vfon    fon   0     pwl(0 0 300n 0 301n {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
 Rch2    fon   ch2   1k
+Cwch2   ch2   0     50f
 Rfrc    fon   frc   1k
+Cwfrc   frc   0     50f
 Rbuf    ben   0     1k
 Rch0    ch0   0     1k
 Rch1    ch1   0     1k
