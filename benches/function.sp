@@ -2,10 +2,11 @@
 
 .include spice/rt_top.sp
 
-* A 1 TOhm shunt on every node, and 50 fF of wire on each logic input that its
-* 1 kOhm driver toggles: without them the run can stop with a timestep too small
-* at a clock edge, with the trouble on node clk (function bench, ss_cold; settle
-* bench, tt) or rst_n (mode bench, ss_cold)
+* A 1 TOhm shunt on every node, and a largest time step of 1 ns (the clock's edge):
+* with the 10 ns steps that ngspice takes by default, the run stopped with a
+* timestep too small at a clock edge, at one corner or another (function, ss_cold;
+* settle, tt; power, ff_hot; modes, ss_cold and ff_hot). Extra options, 50 fF on
+* the logic inputs or a smooth clock only moved the failure.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -18,26 +19,20 @@ Vl      vddl  0     pwl(0 0 100n {vddl})
 * 20 MHz; requests change on the falling clock edge
 Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
 Rclk    ck    clk   1k
-Cwclk   clk   0     50f
 Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
 Rrst    rs    rst_n 1k
-Cwrst   rst_n 0     50f
 Vobs    ob    0     pwl(0 0 300n 0 301n {vddl})
 Robs    ob    obs_en 1k
-Cwobs   obs_en 0     50f
 Vfrc    fe    0     pwl(0 0 2.1u 0 2.101u {vddl})
 Rfrc    fe    force_en 1k
-Cwfrc   force_en 0     50f
 * sel steps 0, 1, 2, 3 from 300 ns, then 2 for the force phase. The first step
 * waits 600 ns, because the buffer's first enable after power-up takes up to
 * 0.5 us at ss_cold while its cascode bias charges; the others wait 400 ns.
 Vsel0   sa    0     pwl(0 0 0.9u 0 0.901u {vddl} 1.3u {vddl} 1.301u 0 1.7u 0 1.701u {vddl}
 + 2.1u {vddl} 2.101u 0)
 Rsel0   sa    sel0  1k
-Cwsel0  sel0  0     50f
 Vsel1   sb    0     pwl(0 0 1.3u 0 1.301u {vddl})
 Rsel1   sb    sel1  1k
-Cwsel1  sel1  0     50f
 
 * ------------------------------------------------------------------------------
 * Inputs
@@ -68,7 +63,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 .control
 set num_threads=1
 save v(pad) v(in0) v(in1) v(in2) v(in3)
-tran 10n 2.7u uic
+tran 10n 2.7u 0 1n uic
 meas tran e0 find v(pad) at=0.89u
 meas tran e1 find v(pad) at=1.29u
 meas tran e2 find v(pad) at=1.69u

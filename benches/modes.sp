@@ -2,10 +2,11 @@
 
 .include spice/rt_top.sp
 
-* A 1 TOhm shunt on every node, and 50 fF of wire on each logic input that its
-* 1 kOhm driver toggles: without them the run can stop with a timestep too small
-* at a clock edge, with the trouble on node clk (function bench, ss_cold; settle
-* bench, tt) or rst_n (mode bench, ss_cold)
+* A 1 TOhm shunt on every node, and a largest time step of 1 ns (the clock's edge):
+* with the 10 ns steps that ngspice takes by default, the run stopped with a
+* timestep too small at a clock edge, at one corner or another (function, ss_cold;
+* settle, tt; power, ff_hot; modes, ss_cold and ff_hot). Extra options, 50 fF on
+* the logic inputs or a smooth clock only moved the failure.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -20,26 +21,20 @@ Vl      vddl  0     pwl(0 0 100n {vddl} 2.4u {vddl} 2.5u 0 4.4u 0 4.5u {vddl})
 Vtick   tick  0     pulse(0 1 25n 1n 1n 24n 50n)
 Bclk    ck    0     v = v(tick)*v(vddl)
 Rclk    ck    clk   1k
-Cwclk   clk   0     50f
 * The chip's power-on reset holds rst_n low while vddl is away and for 200 ns after
 Vrst    rs    0     pwl(0 0 200n 0 201n {vddl} 2.4u {vddl} 2.401u 0 4.7u 0 4.701u {vddl})
 Rrst    rs    rst_n 1k
-Cwrst   rst_n 0     50f
 
 * Every 300 ns: idle, observe in1, change to in2, force in2, observe in2, idle,
 * then observe in1 for 500 ns until vddl is lost
 Vobs    ob    0     pwl(0 0 0.4u 0 0.401u {vddl} 1.6u {vddl} 1.601u 0 1.9u 0 1.901u {vddl})
 Robs    ob    obs_en 1k
-Cwobs   obs_en 0     50f
 Vfrc    fe    0     pwl(0 0 1.0u 0 1.001u {vddl} 1.3u {vddl} 1.301u 0)
 Rfrc    fe    force_en 1k
-Cwfrc   force_en 0     50f
 Vsel0   sa    0     pwl(0 {vddl} 0.7u {vddl} 0.701u 0 1.9u 0 1.901u {vddl})
 Rsel0   sa    sel0  1k
-Cwsel0  sel0  0     50f
 Vsel1   sb    0     pwl(0 0 0.7u 0 0.701u {vddl} 1.9u {vddl} 1.901u 0)
 Rsel1   sb    sel1  1k
-Cwsel1  sel1  0     50f
 
 * ------------------------------------------------------------------------------
 * Inputs: in0 and in3 stay deselected at 5.5 V and 0.1 V
@@ -70,7 +65,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-tran 10n 5.5u uic
+tran 10n 5.5u 0 1n uic
 meas tran forced find v(in2) at=1.28u
 echo "forced_v = $&forced"
 write modes.raw

@@ -2,10 +2,11 @@
 
 .include spice/rt_top.sp
 
-* A 1 TOhm shunt on every node, and 50 fF of wire on each logic input that its
-* 1 kOhm driver toggles: without them the run can stop with a timestep too small
-* at a clock edge, with the trouble on node clk (function bench, ss_cold; settle
-* bench, tt) or rst_n (mode bench, ss_cold)
+* A 1 TOhm shunt on every node, and a largest time step of 1 ns (the clock's edge):
+* with the 10 ns steps that ngspice takes by default, the run stopped with a
+* timestep too small at a clock edge, at one corner or another (function, ss_cold;
+* settle, tt; power, ff_hot; modes, ss_cold and ff_hot). Extra options, 50 fF on
+* the logic inputs or a smooth clock only moved the failure.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -17,14 +18,11 @@ Vdd     vddh  0     pwl(0 0 100n {vdd})
 Vl      vddl  0     pwl(0 0 100n {vddl})
 Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
 Rclk    ck    clk   1k
-Cwclk   clk   0     50f
 Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
 Rrst    rs    rst_n 1k
-Cwrst   rst_n 0     50f
 * Idle until 0.8 us, then in0 is observed
 Vobs    ob    0     pwl(0 0 0.8u 0 0.801u {vddl})
 Robs    ob    obs_en 1k
-Cwobs   obs_en 0     50f
 Rfrc    force_en 0  1k
 Rsel0   sel0  0     1k
 Rsel1   sel1  0     1k
@@ -48,7 +46,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 .control
 set num_threads=1
 save i(Vdd) i(Vl) v(vddh) v(vddl) v(pad)
-tran 10n 2.3u uic
+tran 10n 2.3u 0 1n uic
 let draw = -(i(Vdd) + i(Vl))
 let supply = -(v(vddh)*i(Vdd) + v(vddl)*i(Vl))
 meas tran idle_a avg draw from=0.5u to=0.8u

@@ -19,14 +19,12 @@ Vl      vddl  0     pwl(0 {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
 * ------------------------------------------------------------------------------
 * The sequencer never changes state in these runs. Its outputs are low while
 * vddl is absent, and in force mode they collapse with vddl when it is lost, so
-* logic-level sources that follow vddl stand in for them. The two that toggle carry
-* 50 fF of wire: without it the run stopped with a timestep too small on node ch2
-* when vddl was lost (ss_cold).
+* logic-level sources that follow vddl stand in for them.
+* The fast runs take steps of at most 1 ns: with longer ones the vddl-loss run
+* stopped with a timestep too small on node ch2 (ss_cold).
 Vfon    fon   0     pwl(0 0 300n 0 301n {vddl*lon} {toff} {vddl*lon} {toff+100n} 0)
 Rch2    fon   ch2   1k
-Cwch2   ch2   0     50f
 Rfrc    fon   frc   1k
-Cwfrc   frc   0     50f
 Rbuf    ben   0     1k
 Rch0    ch0   0     1k
 Rch1    ch1   0     1k
@@ -57,7 +55,7 @@ save all
 
 * Fast ramp, vddl absent. Each run starts from zero (uic), so the first 50 ns
 * carry the inputs' own charging current and are left out.
-tran 5n 4u uic
+tran 5n 4u 0 1n uic
 * Current between inputs: what flows in through one input and out through another
 let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
 let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
@@ -94,7 +92,7 @@ write powerup_slow.raw
 alterparam tramp=10n
 alterparam lon=1
 reset
-tran 2n 2.5u uic
+tran 2n 2.5u 0 1n uic
 * Any current in an input other than the forced in2 would come through the bus
 let inter = max(max(abs(i(Vs0)), abs(i(Vs1))), abs(i(Vs3)))
 meas tran lost max inter from=1u to=2.5u

@@ -2,10 +2,11 @@
 
 .include spice/rt_top.sp
 
-* A 1 TOhm shunt on every node, and 50 fF of wire on each logic input that its
-* 1 kOhm driver toggles: without them the run can stop with a timestep too small
-* at a clock edge, with the trouble on node clk (function bench, ss_cold; settle
-* bench, tt) or rst_n (mode bench, ss_cold)
+* A 1 TOhm shunt on every node, and a largest time step of 1 ns (the clock's edge):
+* with the 10 ns steps that ngspice takes by default, the run stopped with a
+* timestep too small at a clock edge, at one corner or another (function, ss_cold;
+* settle, tt; power, ff_hot; modes, ss_cold and ff_hot). Extra options, 50 fF on
+* the logic inputs or a smooth clock only moved the failure.
 .option rshunt=1e12
 
 * ------------------------------------------------------------------------------
@@ -17,19 +18,15 @@ Vdd     vddh  0     pwl(0 0 100n {vdd})
 Vl      vddl  0     pwl(0 0 100n {vddl})
 Vclk    ck    0     pulse(0 {vddl} 25n 1n 1n 24n 50n)
 Rclk    ck    clk   1k
-Cwclk   clk   0     50f
 Vrst    rs    0     pwl(0 0 200n 0 201n {vddl})
 Rrst    rs    rst_n 1k
-Cwrst   rst_n 0     50f
 Vobs    ob    0     pwl(0 0 300n 0 301n {vddl})
 Robs    ob    obs_en 1k
-Cwobs   obs_en 0     50f
 Rfrc    force_en 0  1k
 * sel0 requests in1 at 0.778 us and in0 again at 1.378 us, each 2 ns after a
 * rising clock edge, so that registration waits almost a whole period
 Vsel0   sa    0     pwl(0 0 0.778u 0 0.779u {vddl} 1.378u {vddl} 1.379u 0)
 Rsel0   sa    sel0  1k
-Cwsel0  sel0  0     50f
 Rsel1   sel1  0     1k
 
 * ------------------------------------------------------------------------------
@@ -52,7 +49,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-tran 10n 1.978u uic
+tran 10n 1.978u 0 1n uic
 meas tran top max v(pad) from=0.778u to=1.978u
 meas tran bottom min v(pad) from=0.778u to=1.978u
 meas tran high find v(in1) at=1.37u
