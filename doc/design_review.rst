@@ -451,15 +451,18 @@ pad overshoots by 0.28 to 0.36 V before it settles. The output stage limits the 
 about 8 pF. Settling is still 294 ns at ss_cold against 400 ns, and the excursion is
 printed by the settle bench (settle.excursion_mv). No change was made.
 
-**Runs that stopped in CI.** The first clean-clone CI runs of the drawn tree lost one run
-each of the settle (tt), power (ff_hot), powerup (ss_cold) and mode benches (ss_cold) to
-"timestep too small" at a clock or request edge, with the trouble on a logic input such
-as clk, rst_n or ch2. The same decks had run at other corners. 50 fF on each logic
-input, a smooth tanh clock, itl4 = 100, gmin, trap integration, maxord = 2 and a looser
-reltol each only moved the failure to another edge or corner. A largest step of 1 ns
-(the clock's edge) ran every failing deck to the end: settle at tt in 212 CPU-seconds
-against 198 without the cap, and the mode bench at ss_cold and ff_hot in 460 and 510.
-The whole-IP and powerup benches now give ngspice that largest step.
+**Runs that stopped in CI.** The first clean-clone CI runs of the drawn tree lost runs of
+the settle (tt), power (ff_hot), powerup (ss_cold) and mode benches (ss_cold, and ff_hot
+after the first repair) to "timestep too small" at a clock or request edge, with the
+trouble on a logic input such as clk, rst_n or ch2. 50 fF on each logic input fixed the
+powerup run, left the settle run stopped at the same edge and stopped the mode bench at
+ff_hot. itl4 = 100 left the settle run stopped at that edge too. On a short settle run
+at tt with a smooth tanh clock, which stopped at 0.22 us, gmin = 1e-11, abstol = 1e-10
+and maxord = 2 left the failure where it was, and trap integration, reltol = 1e-3 or no
+rshunt moved it later within the run. A largest step of 1 ns (the clock's edge) ran that deck and every deck
+that had stopped to the end: settle at tt in 212 CPU-seconds (198 with a 5 ns cap), and
+the mode bench at ss_cold and ff_hot in 460 and 510. The whole-IP and powerup benches now
+give ngspice that largest step.
 
 4. Open points
 ==============
