@@ -34,13 +34,15 @@ Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 .control
 set num_threads=1
 * The operating point comes from a transient run with the supplies ramped over
-* 5 us (optran), because Newton's iterations on the core do not converge reliably
-optran 0 0 0 10n 20u 5u
+* 5 us (optran), because Newton's iterations on the core do not converge reliably.
+* reset drops the optran setting, so it is given again after each one; without it
+* ngspice tried gmin and source stepping first, and at ss_cold spent minutes there.
 let worst = 1e12
 let flattest = 1e12
 foreach level 0.1 0.8 1.5
   alterparam vin=$level
   reset
+  optran 0 0 0 10n 20u 5u
   ac dec 40 10k 1g
   let gain = db(v(pad)/v(src))
   let low = gain[0]

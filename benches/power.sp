@@ -8,6 +8,9 @@
 * settle, tt; power, ff_hot; modes, ss_cold and ff_hot). Extra options, 50 fF on
 * the logic inputs or a smooth clock only moved the failure.
 .option rshunt=1e12
+* KLU solves the matrix: the same pad waveform to 0.2 mV in about 80 % of the
+* CPU time (mode bench, ff_hot and ss_cold)
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supplies, clock and requests

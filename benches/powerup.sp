@@ -46,6 +46,9 @@ Rload   pad   0     100k
 Vforce  fv    0     1.0
 Rforce  fv    pad   50
 
+* KLU solves the matrix: the same figures in about two thirds of the CPU time (ss_cold)
+.option klu
+
 Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
 .control
