@@ -462,7 +462,14 @@ and maxord = 2 left the failure where it was, and trap integration, reltol = 1e-
 rshunt moved it later within the run. A largest step of 1 ns (the clock's edge) ran that deck and every deck
 that had stopped to the end: settle at tt in 212 CPU-seconds (198 with a 5 ns cap), and
 the mode bench at ss_cold and ff_hot in 460 and 510. The whole-IP and powerup benches now
-give ngspice that largest step.
+give ngspice that largest step. CI then took 28 minutes (194 CPU-minutes), close to its
+30-minute bound; the mode bench alone took 63 CPU-minutes. With KLU as the matrix solver
+in the large transient benches (the same pad waveform to 0.2 mV in about 80 % of the
+time), and the ac bench's optran given again after each reset (at ss_cold ngspice had
+spent minutes in gmin and source stepping before falling back to it), the next clean-clone
+CI took 19 minutes (137 CPU-minutes). Every worst figure stayed within 0.02 % (observe
+bandwidth 18.7975 to 18.7945 MHz, idle current 116.29 to 116.31 uA, settling 290.763 to
+290.769 ns); the others were the same to their printed digits.
 
 4. Open points
 ==============
@@ -476,11 +483,18 @@ specification; none of them is mended yet.
 - **Pad overshoot.** The settle bench's 0.2 to 1.4 V change overshoots the pad by up to
   0.36 V (settle.excursion_mv). A node that the tester drives from the pad through another
   path would see it.
-- **Stress margin in the mode bench.** The largest device voltage over the mode bench is
-  3.448 V at ff_hot and 3.6 V, across XMS1 when the buffer is enabled again after vddl
-  returns; 0.15 V is left to the 3.6 V row.
-- **Disturbance margin.** The extracted channel gives 2.40 mV of off-state disturbance at
-  ff_hot and 3.6 V against 5 mV, most of it M2's own strip coupling. A second drawn
+- **Stress margin in the mode bench.** The largest device voltage over the mode bench
+  (CI run of 2026-12-20, extracted buffer and channel) is 3.494 V at ss_cold and 3.6 V:
+  the drain-source voltage of channel 1's G2 driver cascode XPg2c, 430 ns after vddl
+  starts to return, about when the sequencer, out of reset, turns the channel on again;
+  the buffer's XMS1 follows with 3.463 V gate-drain. About 0.1 V is left to the 3.6 V
+  row.
+- **Thin-oxide margin in the sequencer.** The thin-oxide rows of the settle and mode
+  benches read 1.581 and 1.583 V at ff_hot (vddl 1.32 V) against 1.65 V. The devices are
+  PMOS of the sequencer's standard cells, at clock edges (1600.9 and 1900.9 ns in the
+  mode bench), 0.26 V beyond vddl; the cause is not analysed. 67 mV is left.
+- **Disturbance margin.** The extracted channel gives at most 2.42 mV of off-state
+  disturbance (tt, 3.6 V; CI run of 2026-12-20) against 5 mV, most of it M2's own strip coupling. A second drawn
   channel next to it on the bus would add its own share; only one channel is drawn.
 - **Latch halves in the channel layout.** The level shifter's two latch halves are
   mirrored, but their neighbours differ (one half lies next to the G2 drivers). The

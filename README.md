@@ -23,35 +23,73 @@ bias, so that a deselected input can swing from 0 to 5.5 V while no device sees 
 
 ## Results
 
-The table below gives the worst figure of each row over the four corners (tt, ss_cold,
-ss_hot and ff_hot) and every level the row names. Every figure comes from the schematic
-(transistors with the kit's models, junction areas and estimated wire loads), from the
-`signoff run signoff/reintap.toml` that `.ci/run` made on a clean clone of this tree,
-which took 31 minutes on 8 cores and ended `SIGNOFF OPEN`. Nothing is drawn or
-extracted yet, so no figure comes from an extracted layout, although the specification
-asks for extracted transistors in the bandwidth and phase margin rows. Limits are the specification's, and rows marked own row are the project's.
+The tables below give the worst figure of each row over the four corners (tt, ss_cold,
+ss_hot and ff_hot) and every level the row names. They come from the `signoff run` of
+each configuration that `.ci/run` made on a clean clone of this tree on 2026-12-20, which
+took 19 minutes on 8 cores and ended `SIGNOFF OPEN` for `signoff/reintap.toml` and
+`SIGNOFF PASS` for `signoff/rt_buffer.toml` and `signoff/rt_channel.toml`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Observe bandwidth, input to pad (lowest of 0.1, 0.8, 1.5 V) | at least 15 MHz | 19.1 MHz | ss_hot | met |
-| Settling after a select change, dead time included | at most 400 ns | 334 ns | ss_cold | met |
-| DC error before trim, mean and 3 sigma over 30 samples | within 12 mV | -5.8 mV | ff_hot, 1.5 V | met |
-| Off-state disturbance at the pad | at most 5 mV | 0.32 mV | ff_hot, 3.6 V | met |
-| Off-state device stress (reported to 1 mV) | at most 3.6 V | 3.600 V | vddh 3.6 V, every corner | met |
-| Force resistance, pad to node | at most 400 Ohm | 292 Ohm | ss_hot | met |
-| Buffer phase margin (lowest of 0.1, 0.8, 1.5 V) | at least 55 deg | 58.8 deg | ff_hot | met |
-| Observe power | at most 7 mW | 4.28 mW | tt | met |
-| Mid-rail | 1.9 to 2.6 V | 2.03 to 2.52 V | all corners | met |
-| Whole IP with its sequencer, worst pad error | at most 12 mV | 1.63 mV | ss_hot | met |
-| Bandwidth (stretch) | at least 25 MHz | 19.1 MHz | ss_hot | missed, stretch |
-| Bus leakage at 125 C (stretch) | at most 1 nA | 0.003 nA | ff_hot | met, stretch |
-| Idle current (own row) | at most 150 uA | 117 uA | ff_hot | met |
-| Deselected input current (own row) | at most 1 uA | 0.83 uA | ff_hot | met |
-| Level-shifter flip (own row) | at most 20 ns | 10.6 ns | ss_hot, 3.0 V | met |
-| Current between inputs at power-up (own row) | at most 5 uA | 4.4 uA | tt, sample 4 | met |
-| Device stress at power-up and vddl loss (own row) | at most 3.6 V | 3.634 V | ff_hot | missed, pending |
-| Device stress while switching channels (own row) | at most 3.6 V | 3.896 V | ff_hot | missed, pending |
-| Sequencer testbench failures and unknown outputs after reset | 0 | 0 | Icarus | met |
+In the source column, *extracted* means that the bench simulated rt_buffer and
+rt_channel (with its level shifter) from their drawn layouts, extracted with capacitance
+only and their parallel fingers merged, while rt_bias, rt_vmid, rt_pad, the core's own
+level shifters and the sequencer's standard cells are schematics with junction areas and
+estimated wire loads. Every simulated bench of `signoff/reintap.toml` includes at least
+one drawn block, so none of its rows is a schematic figure alone. signoff's own table
+(`build/signoff/reintap/spec/values.csv`) labels these figures "schematic"; the decks
+in each run folder hold the extracted subcircuits. *RTL* means Icarus Verilog. No figure
+comes from a model yet. Limits are the specification's; rows marked *own row* are the
+project's.
+
+### Whole IP (`signoff/reintap.toml`, bench in parentheses)
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Main function at tt, worst pad error (function) | at most 12 mV | 1.52 mV | tt | extracted | met |
+| Main function, every corner (function) | at most 12 mV | 1.70 mV | ss_hot | extracted | met |
+| Observe bandwidth, lowest of 0.1, 0.8, 1.5 V (ac) | at least 15 MHz | 18.8 MHz | ss_hot | extracted | met |
+| Settling after a select change, dead time included (settle) | at most 400 ns | 291 ns | ss_cold | extracted | met |
+| DC error before trim, mean and 3 sigma of 30 samples (dcerr) | within 12 mV | -5.33 mV | ff_hot, 1.5 V | extracted | met |
+| Off-state disturbance at the pad (offstate) | at most 5 mV | 2.42 mV | tt, 3.6 V | extracted | met |
+| Off-state device stress (offstate) | at most 3.6 V | 3.469 V | ff_hot, 3.0 V | extracted | met |
+| Force resistance, pad to node (force) | at most 400 Ohm | 265 Ohm | ss_hot | extracted | met |
+| Buffer phase margin, lowest of 0.1, 0.8, 1.5 V (loop) | at least 55 deg | 63.8 deg | ff_hot | extracted | met |
+| Observe power (power) | at most 7 mW | 4.52 mW | tt | extracted | met |
+| Mid-rail (vmid) | 1.9 to 2.6 V | 2.017 to 2.510 V | all corners, 3.0 and 3.6 V | extracted | met |
+| Sequencer testbench failures (logic) | 0 | 0 | one run | RTL | met |
+| Unknown outputs after reset (logic) | 0 | 0 | one run | RTL | met |
+| Model against core, bandwidth error (model) | at most 10 % | none | | | not built, pending |
+| Sequencer setup slack, hold slack, route violations (flow) | at least 0, at least 0, 0 | none | | | not built, pending |
+| Bandwidth (stretch, ac) | at least 25 MHz | 18.8 MHz | ss_hot (23.5 MHz at ff_hot) | extracted | missed at ss_hot and ff_hot, stretch |
+| Bus leakage at 125 C (stretch, leak) | at most 1 nA | 0.208 nA | ff_hot | extracted | met, stretch |
+| Bandwidth at 0.1 V (own row, ac) | at least 15 MHz | 18.8 MHz | ss_hot | extracted | met |
+| Phase margin at 0.1 V (own row, loop) | at least 55 deg | 71.8 deg | ss_cold | extracted | met |
+| Idle current (own row, power) | at most 150 uA | 116 uA | ff_hot | extracted | met |
+| Deselected input current (own row, deselect) | at most 1 uA | 0.83 uA | ff_hot | extracted | met |
+| Level-shifter flip (own row, lshift) | at most 20 ns | 8.6 ns | ss_cold, 3.0 V | extracted channel, schematic rt_ls | met |
+| Level-shifter device stress (own row, lshift) | at most 3.6 V | 3.501 V | tt, 3.6 V | extracted channel, schematic rt_ls | met |
+| Level-shifter thin-oxide stress (own row, lshift) | at most 1.65 V | 1.328 V | ff_hot, 3.0 V | extracted channel, schematic rt_ls | met |
+| Current between inputs at power-up (own row, powerup) | at most 5 uA | 1.07 uA | tt, sample 5 | extracted | met |
+| Device stress from vddh at 3.0 V and at vddl loss (own row, powerup) | at most 3.6 V | 3.440 V | ff_hot | extracted | met |
+| Device stress while switching channels (own row, settle) | at most 3.6 V | 3.422 V | ff_hot | extracted | met |
+| Thin-oxide stress while switching (own row, settle) | at most 1.65 V | 1.581 V | ff_hot | extracted | met |
+| Device stress through every mode change and vddl loss (own row, modes) | at most 3.6 V | 3.494 V | ss_cold, 3.6 V | extracted | met |
+| Thin-oxide stress through every mode change (own row, modes) | at most 1.65 V | 1.583 V | ff_hot, 3.0 V | extracted | met |
+| Thin-oxide stress in the off state (own row, offstate) | at most 1.65 V | 1.320 V | ff_hot, 3.0 V | extracted | met |
+
+The mode bench also prints the time the pad takes to come back within 2 mV of its value
+before vddl was lost (modes.return_ns, no limit): 672 ns at worst (ss_hot, 3.0 V).
+
+### Drawn blocks alone
+
+| Configuration | Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|---|
+| `signoff/rt_buffer.toml` | phase margin (loop) | at least 55 deg | 63.8 deg | ff_hot | extracted rt_buffer | met |
+| `signoff/rt_channel.toml` | off-state device stress (offstate_channel) | at most 3.6 V | 3.427 V | ff_hot, 3.0 V | extracted rt_channel | met |
+
+Both drawn blocks have zero DRC errors with the kit's KLayout deck and match their
+schematics in LVS in the same runs; rt_buffer covers 27,752 um² and rt_channel 5,406 um².
+The crossed corners (sf, fs and passives against transistors) were run once outside CI
+and are tabled in the design review, section "Crossed corners".
 
 Figures still unmet, and parts not yet built, are listed with their reasons in
 `signoff/pending`, which CI prints.
