@@ -459,10 +459,11 @@ powerup run, left the settle run stopped at the same edge and stopped the mode b
 ff_hot. itl4 = 100 left the settle run stopped at that edge too. On a short settle run
 at tt with a smooth tanh clock, which stopped at 0.22 us, gmin = 1e-11, abstol = 1e-10
 and maxord = 2 left the failure where it was, and trap integration, reltol = 1e-3 or no
-rshunt moved it later within the run. A largest step of 1 ns (the clock's edge) ran that deck and every deck
-that had stopped to the end: settle at tt in 212 CPU-seconds (198 with a 5 ns cap), and
-the mode bench at ss_cold and ff_hot in 460 and 510. The whole-IP and powerup benches now
-give ngspice that largest step. CI then took 28 minutes (194 CPU-minutes), close to its
+rshunt moved it later within the run. A largest step of 1 ns (the clock's edge) ran that
+deck, and the settle, powerup and mode decks that had stopped, to the end: settle at tt in
+212 CPU-seconds (198 with a 5 ns cap), and the mode bench at ss_cold and ff_hot in 460
+and 510. The whole-IP and powerup benches now give ngspice that largest step, and in the
+next clean-clone CI every run of them finished. CI then took 28 minutes (194 CPU-minutes), close to its
 30-minute bound; the mode bench alone took 63 CPU-minutes. With KLU as the matrix solver
 in the large transient benches (the same pad waveform to 0.2 mV in about 80 % of the
 time), and the ac bench's optran given again after each reset (at ss_cold ngspice had
@@ -494,8 +495,9 @@ specification; none of them is mended yet.
   PMOS of the sequencer's standard cells, at clock edges (1600.9 and 1900.9 ns in the
   mode bench), 0.26 V beyond vddl; the cause is not analysed. 67 mV is left.
 - **Disturbance margin.** The extracted channel gives at most 2.42 mV of off-state
-  disturbance (tt, 3.6 V; CI run of 2026-12-20) against 5 mV, most of it M2's own strip coupling. A second drawn
-  channel next to it on the bus would add its own share; only one channel is drawn.
+  disturbance (tt, 3.6 V; CI run of 2026-12-20) against 5 mV, most of it M2's own strip
+  coupling. A second drawn channel next to it on the bus would add its own share; only
+  one channel is drawn.
 - **Latch halves in the channel layout.** The level shifter's two latch halves are
   mirrored, but their neighbours differ (one half lies next to the G2 drivers). The
   extracted delay met the row at every corner; no mismatch run was made on the drawn
