@@ -456,21 +456,21 @@ the settle (tt), power (ff_hot), powerup (ss_cold) and mode benches (ss_cold, an
 after the first repair) to "timestep too small" at a clock or request edge, with the
 trouble on a logic input such as clk, rst_n or ch2. 50 fF on each logic input fixed the
 powerup run, left the settle run stopped at the same edge and stopped the mode bench at
-ff_hot. itl4 = 100 left the settle run stopped at that edge too. On a short settle run
-at tt with a smooth tanh clock, which stopped at 0.22 us, gmin = 1e-11, abstol = 1e-10
-and maxord = 2 left the failure where it was, and trap integration, reltol = 1e-3 or no
-rshunt moved it later within the run. A largest step of 1 ns (the clock's edge) ran that
-deck, and the settle, powerup and mode decks that had stopped, to the end: settle at tt in
-212 CPU-seconds (198 with a 5 ns cap), and the mode bench at ss_cold and ff_hot in 460
-and 510. The whole-IP and powerup benches now give ngspice that largest step, and in the
-next clean-clone CI every run of them finished. CI then took 28 minutes (194 CPU-minutes), close to its
-30-minute bound; the mode bench alone took 63 CPU-minutes. With KLU as the matrix solver
-in the large transient benches (the same pad waveform to 0.2 mV in about 80 % of the
-time), and the ac bench's optran given again after each reset (at ss_cold ngspice had
-spent minutes in gmin and source stepping before falling back to it), the next clean-clone
-CI took 19 minutes (137 CPU-minutes). Every worst figure stayed within 0.02 % (observe
-bandwidth 18.7975 to 18.7945 MHz, idle current 116.29 to 116.31 uA, settling 290.763 to
-290.769 ns); the others were the same to their printed digits.
+ff_hot. itl4 = 100 left the settle run stopped at that edge too. On a short settle run at
+tt with a smooth tanh clock, which stopped at 0.22 us, gmin = 1e-11, abstol = 1e-10 and
+maxord = 2 left the failure where it was, and trap integration, reltol = 1e-3 or no rshunt
+moved it later within the run. A largest step of 1 ns (the clock's edge) ran that deck,
+and the settle, powerup and mode decks that had stopped, to the end: settle at tt in 212
+CPU-seconds (198 with a 5 ns cap), and the mode bench at ss_cold and ff_hot in 460 and
+510. The whole-IP and powerup benches now give ngspice that largest step, and in the next
+clean-clone CI every run of them finished. CI then took 28 minutes (194 CPU-minutes),
+close to its 30-minute bound; the mode bench alone took 63 CPU-minutes. With KLU as the
+matrix solver in the large transient benches (the same pad waveform to 0.2 mV in about
+80 % of the time), and the ac bench's optran given again after each reset (at ss_cold
+ngspice had spent minutes in gmin and source stepping before falling back to it), the next
+clean- clone CI took 19 minutes (137 CPU-minutes). Every worst figure stayed within 0.02 %
+(observe bandwidth 18.7975 to 18.7945 MHz, idle current 116.29 to 116.31 uA, settling
+290.763 to 290.769 ns); the others were the same to their printed digits.
 
 4. Open points
 ==============
