@@ -17,17 +17,21 @@ LAYOUT_TMP  = build/layout/tmp
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth sim stress mc crossed logic layout drc lvs extract png test signoff clean
+.PHONY: all synth flow sim stress mc crossed logic layout drc lvs extract png test signoff clean
 
 all: synth
 
 # ------------------------------------------------------------------------------
-# Sequencer netlist
+# Sequencer netlist and layout
 # ------------------------------------------------------------------------------
 synth: build/seq/rt_seq.sp
 
 build/seq/rt_seq.sp: rtl/rt_seq.sv scripts/synth_seq.sh scripts/seq_to_spice.py
 	sh scripts/synth_seq.sh
+
+# Placed and routed in the stock flow, timed at its slow and fast corners
+flow:
+	sh scripts/flow_seq.sh
 
 # ------------------------------------------------------------------------------
 # Single benches while designing
