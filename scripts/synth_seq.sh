@@ -58,6 +58,8 @@ select -assert-none t:\$*
 select -assert-none t:sg13g2_dl*
 tee -o $out/rt_seq.stat stat -liberty $liberty
 write_verilog -noattr -noexpr -nohex -nodec $out/rt_seq.v
+select rt_seq
+write_json -selected -noscopeinfo $out/rt_seq.json
 EOF
 
 timeout 600 yosys -q -l "$out/rt_seq.yosys.log" -s "$out/rt_seq.ys" </dev/null \
