@@ -69,7 +69,7 @@ timeout 600 yosys -q -l "$out/rt_seq.yosys.log" -s "$out/rt_seq.ys" </dev/null \
 # SPICE view
 # ------------------------------------------------------------------------------
 
-python3 scripts/seq_to_spice.py "$out/rt_seq.v" -o "$out/rt_seq.sp" \
+python3 scripts/seq_to_spice.py "$out/rt_seq.json" -o "$out/rt_seq.sp" \
     --cells "$cells" --vdd vddl --vss vss --ports "$ports" \
     || die "conversion to SPICE failed"
 
