@@ -61,7 +61,7 @@ done
 RESULTS_DIR=$results SDC=$root/flow/constraint.sdc \
 SLOW_LIB=$liberty/sg13g2_stdcell_slow_1p08V_125C.lib \
 FAST_LIB=$liberty/sg13g2_stdcell_fast_1p32V_m40C.lib \
-    timeout 600 openroad -no_init -exit "$root/flow/slack.tcl" >"$work/slack.log" 2>&1 \
+    timeout 600 openroad -no_init -threads 2 -exit "$root/flow/slack.tcl" >"$work/slack.log" 2>&1 \
     || die "timing failed, see $work/slack.log"
 
 # ------------------------------------------------------------------------------
