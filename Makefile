@@ -30,7 +30,7 @@ build/seq/rt_seq.sp: rtl/rt_seq.sv scripts/synth_seq.sh scripts/seq_to_spice.py
 	sh scripts/synth_seq.sh
 
 # Placed and routed in the stock flow, timed at its slow and fast corners
-flow:
+flow: synth
 	sh scripts/flow_seq.sh
 
 # ------------------------------------------------------------------------------

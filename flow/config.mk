@@ -9,7 +9,10 @@ export DESIGN_NAME        = rt_seq
 export PLATFORM           = ihp-sg13g2
 export VERILOG_FILES      = $(REPO_DIR)/rtl/rt_seq.sv
 export SDC_FILE           = $(REPO_DIR)/flow/constraint.sdc
-export SYNTH_HDL_FRONTEND = slang
+
+# The netlist of make synth, which the benches simulate as transistors, so
+# that the routed sequencer is the one that was simulated
+export SYNTH_NETLIST_FILES = $(REPO_DIR)/build/seq/rt_seq.v
 
 # ------------------------------------------------------------------------------
 # Corners

@@ -26,6 +26,8 @@ logs=$work/logs/ihp-sg13g2/rt_seq/base
 reports=$work/reports/ihp-sg13g2/rt_seq/base
 liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 
+[ -f build/seq/rt_seq.v ] || die "no build/seq/rt_seq.v: run make synth first"
+
 # yosys-abc hangs without a terminal type or with a long temporary path
 export TMPDIR=/tmp
 export TERM=${TERM:-dumb}
