@@ -1,0 +1,58 @@
+rein-tap datasheet observe response
+* ==============================================================================
+* response.sp  observe response at 0.1 and 1.5 V
+* ==============================================================================
+
+.include spice/rt_core.sp
+.param vin=0.8
+
+* ------------------------------------------------------------------------------
+* Supplies and enables
+* ------------------------------------------------------------------------------
+Vdd     vddh  0     {vdd}
+Vl      vddl  0     {vddl}
+Rch0    vddl  ch0   1k
+Rbuf    vddl  ben   1k
+Rch1    ch1   0     1k
+Rch2    ch2   0     1k
+Rch3    ch3   0     1k
+Rfrc    frc   0     1k
+
+* ------------------------------------------------------------------------------
+* Inputs and tester load
+* ------------------------------------------------------------------------------
+Vsrc    src   0     dc {vin} ac 1
+Rs0     src   in0   1k
+Vs1     s1    0     0.1
+Rs1     s1    in1   1k
+Vs2     s2    0     0.1
+Rs2     s2    in2   1k
+Vs3     s3    0     0.1
+Rs3     s3    in3   1k
+Cload   pad   0     30p
+Rload   pad   0     100k
+
+Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* The operating point comes from a transient run with the supplies ramped over
+* 5 us (optran), because Newton's iterations on the core do not converge reliably.
+* reset drops the optran setting, so it is given again after each one.
+foreach level 0.1 1.5
+  alterparam vin=$level
+  reset
+  optran 0 0 0 10n 20u 5u
+  ac dec 40 10k 1g
+  let gain = db(v(pad)/v(src))
+  let low = gain[0]
+  let rel = gain - low
+  meas ac f3 when rel=-3 fall=1
+  let bwm = f3/1e6
+  echo "sheet_level $level bw_mhz $&bwm"
+  wrdata response_$level gain
+end
+.endc
+.end
