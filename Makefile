@@ -17,7 +17,7 @@ LAYOUT_TMP  = build/layout/tmp
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth sim stress mc crossed logic layout drc lvs extract png test signoff clean
+.PHONY: all synth sim stress mc crossed logic layout drc lvs extract png datasheet test signoff clean
 
 all: synth
 
@@ -78,6 +78,12 @@ extract: layout
 
 png: layout
 	for cell in $(DRAWN); do $(KLAYOUT_PY) scripts/layout_png.py $$cell || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------------------
+datasheet: synth extract
+	$(PYTHON) scripts/datasheet.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
