@@ -17,7 +17,7 @@ LAYOUT_TMP  = build/layout/tmp
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth sim stress mc crossed logic layout drc lvs extract png test signoff clean
+.PHONY: all synth sim stress mc crossed logic model layout drc lvs extract png test signoff clean
 
 all: synth
 
@@ -46,6 +46,11 @@ crossed: synth
 
 logic:
 	sh scripts/logic_bench.sh
+
+# The model fitted at tt on a 220 us buck-ripple capture, and the same capture on
+# the extracted core for 10 us; writes doc/model_ripple.png
+model:
+	$(PYTHON) scripts/model_ripple.py
 
 # ------------------------------------------------------------------------------
 # Drawn blocks
