@@ -27,7 +27,7 @@ module rt_tap(in0, in1, in2, in3, pad, vss);
     parameter real r_ch      = 326.7    from (0:inf);   // its gate drive
     parameter real c_in      = 30e-15   from [0:inf);   // wire at each input
     parameter real c_off     = 3.547e-15 from [0:inf);  // input to bus, deselected
-    parameter real i_leak    = 5.4e-14  from [0:inf);   // into the bus at v_leak
+    parameter real i_leak    = -5.4e-14;               // into the bus, each deselected
     parameter real c_bus     = 0.8073e-12 from [0:inf); // bus to ground
 
     // buffer, loop gain into the tester
@@ -46,14 +46,12 @@ module rt_tap(in0, in1, in2, in3, pad, vss);
     parameter real c_pad     = 0.1987e-12 from [0:inf);
     parameter real r_fsw     = 8.327    from (0:inf);   // force switch
 
-    // fitting conditions
+    // fitted levels of the on-resistance
     parameter real v_lo      = 0.1;
     parameter real v_mid     = 0.8;
     parameter real v_hi      = 1.5;
-    parameter real v_leak    = 5.5;
-    parameter real v_leakbus = 0.8;
 
-    real t1, t2, tz, g_off, on0, on1, on2, on3;
+    real t1, t2, tz, on0, on1, on2, on3;
     real err, limit, drive;
 
     // on-resistance, the parabola through the three fitted levels
@@ -71,25 +69,29 @@ module rt_tap(in0, in1, in2, in3, pad, vss);
         t1    = 1 / (`M_TWO_PI * f_p1);
         t2    = 1 / (`M_TWO_PI * f_p2);
         tz    = 1 / (`M_TWO_PI * f_z);
-        g_off = i_leak / (v_leak - v_leakbus);
         on0   = (sel == 0);
         on1   = (sel == 1);
         on2   = (sel == 2);
         on3   = (sel == 3);
 
-        // channels: Ron when selected, leakage and coupling when not
+        // channels: Ron when selected, coupling when not
         I(in0, bus) <+ on0 * V(in0, bus) / ron((V(in0, vss) + V(bus, vss)) / 2,
                                                v_lo, v_mid, v_hi, ron_lo, ron_mid, ron_hi)
-                     + (1 - on0) * (g_off * V(in0, bus) + c_off * ddt(V(in0, bus)));
+                     + (1 - on0) * c_off * ddt(V(in0, bus));
         I(in1, bus) <+ on1 * V(in1, bus) / ron((V(in1, vss) + V(bus, vss)) / 2,
                                                v_lo, v_mid, v_hi, ron_lo, ron_mid, ron_hi)
-                     + (1 - on1) * (g_off * V(in1, bus) + c_off * ddt(V(in1, bus)));
+                     + (1 - on1) * c_off * ddt(V(in1, bus));
         I(in2, bus) <+ on2 * V(in2, bus) / ron((V(in2, vss) + V(bus, vss)) / 2,
                                                v_lo, v_mid, v_hi, ron_lo, ron_mid, ron_hi)
-                     + (1 - on2) * (g_off * V(in2, bus) + c_off * ddt(V(in2, bus)));
+                     + (1 - on2) * c_off * ddt(V(in2, bus));
         I(in3, bus) <+ on3 * V(in3, bus) / ron((V(in3, vss) + V(bus, vss)) / 2,
                                                v_lo, v_mid, v_hi, ron_lo, ron_mid, ron_hi)
-                     + (1 - on3) * (g_off * V(in3, bus) + c_off * ddt(V(in3, bus)));
+                     + (1 - on3) * c_off * ddt(V(in3, bus));
+
+        // Leakage was fitted with 5.5 V on the input and the bus at 0.8 V, where
+        // the bus side's junction draws more than the input gives, so i_leak is
+        // negative. The model holds it at every input level.
+        I(vss, bus) <+ (4 - on0 - on1 - on2 - on3) * i_leak;
 
         // capacitance
         I(in0, vss) <+ c_in * ddt(V(in0, vss));

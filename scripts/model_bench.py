@@ -156,7 +156,7 @@ def fit_channel(work):
         if not 0 <= loss[level] < 1e5:
             raise BenchError(f"channel.sp: gate loss resistance at {level} V is {loss[level]:.4g} Ohm")
 
-    leak = abs(desel_current[0])
+    leak = float(desel_current[0])
     fall = charge(t, desel_current, *FALL_EDGE)
     rise = charge(t, desel_current, *RISE_EDGE)
     coupling = (rise - fall) / 2 / EDGE_SWING
@@ -168,7 +168,7 @@ def fit_channel(work):
         f"{', '.join(f'{loss[v]:.0f}' for v in FITTED)} Ohm at 20 MHz, "
         f"{', '.join(f'{ramped[v] * 1e12:.3f}' for v in FITTED)} pF on the ramps; deselected bus side "
         f"{', '.join(f'{deselected[v] * 1e15:.1f}' for v in FITTED)} fF")
-    log(f"channel: leakage {desel_current[0]:.3g} A (signed, into the bus source), coupled charge "
+    log(f"channel: leakage {leak:.3g} A into the bus, coupled charge "
         f"{fall * 1e15:.2f} / {rise * 1e15:.2f} fC, {coupling * 1e15:.3f} fF")
     return dict(ron=ron, selected=selected, loss=loss, deselected=deselected, leak=leak, coupling=coupling)
 
