@@ -28,7 +28,7 @@ module rt_tap(in0, in1, in2, in3, pad, vss);
     parameter real c_in      = 30e-15   from [0:inf);   // wire at each input
     parameter real c_off     = 3.547e-15 from [0:inf);  // input to bus, deselected
     parameter real i_leak    = -5.4e-14;               // into the bus, each deselected
-    parameter real c_bus     = 0.8073e-12 from [0:inf); // bus to ground
+    parameter real c_bus     = 0.7831e-12 from [0:inf); // bus to ground
 
     // buffer, loop gain into the tester
     parameter real vos       = -0.1265e-3;              // V

@@ -34,7 +34,8 @@ RON_DROP = 2e-3
 FALL_EDGE = (45e-9, 190e-9)
 RISE_EDGE = (2395e-9, 2700e-9)
 EDGE_SWING = 5.4
-RAMPS = (200e-9, 2200e-9)
+# The falling ramp passes 0.15 to 1.45 V away from any corner of the waveform
+RAMPS = (1500e-9, 2200e-9)
 SINE = 20e6
 SINE_WINDOWS = {0.1: (50e-9, 200e-9), 0.8: (300e-9, 450e-9), 1.0: (550e-9, 700e-9), 1.5: (800e-9, 950e-9)}
 
