@@ -53,7 +53,7 @@ logic:
 
 # The model fitted at tt on a 220 us buck-ripple capture, and the same capture on
 # the extracted core for 10 us; writes doc/model_ripple.png
-model:
+model: extract
 	$(PYTHON) scripts/model_ripple.py
 
 # ------------------------------------------------------------------------------

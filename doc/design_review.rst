@@ -472,6 +472,28 @@ clean- clone CI took 19 minutes (137 CPU-minutes). Every worst figure stayed wit
 (observe bandwidth 18.7975 to 18.7945 MHz, idle current 116.29 to 116.31 uA, settling
 290.763 to 290.769 ns); the others were the same to their printed digits.
 
+**Sequencer flow with an unconstrained clock.** With the clock created on a port name
+that did not exist, the stock OpenROAD flow still finished with exit 0 and left every path
+unconstrained, so its reports showed no negative slack. The flow bench now reads the
+worst slack at each corner itself with OpenSTA and fails when a slack is missing or
+infinite.
+
+**Sequencer Liberty in the flow.** The platform's copies of the stdcell Liberty are an
+older revision than the PDK's own files (0.1.3 against 0.1.4), with other cell
+footprints. The flow configuration names the PDK's typical, slow and fast files, which are
+also those that synthesis maps to.
+
+**Two sequencer netlists.** The first flow run synthesised rt_seq again with the flow's
+own Yosys script and routed 51 cells, while the benches simulate the 40 cells of
+``make synth``. The flow now starts from the netlist of ``make synth``
+(SYNTH_NETLIST_FILES), so the routed block is the one that was simulated, apart from the
+buffers that the flow adds (section 6.3 of the datasheet).
+
+**Hold at the fast corner.** With the inputs' minimum delay at 0 ns, the fast corner's
+hold checks on the input paths failed before repair. The flow's own hold repair added 20
+buffers on those paths, and the routed block has 0.16 ns of hold slack at the fast corner
+with its 5% derate (flow bench, ``make flow`` on this tree).
+
 4. Open points
 ==============
 

@@ -120,7 +120,8 @@ The make targets are listed below.
 
 | Target | What it does |
 |---|---|
-| `make synth` | synthesises the sequencer to sg13g2_stdcell and writes its SPICE netlist |
+| `make synth` | synthesises the sequencer to sg13g2_stdcell with Yosys and converts the JSON netlist to SPICE |
+| `make flow` | places and routes that netlist in the PDK's stock OpenROAD flow and prints its slack at the slow and fast corners and its route violations |
 | `make sim CORNER=ss_hot TEMP=-40 BENCH=settle` | one bench at one corner (default: the function bench at tt) |
 | `make stress` | the off-state and force benches, with the stress figure of every device |
 | `make mc` | the DC-error bench over 30 mismatch samples at 0.1, 0.8 and 1.5 V |
@@ -131,6 +132,8 @@ The make targets are listed below.
 | `make png` | redraws `doc/rt_buffer_layout.png` and `doc/rt_channel_layout.png` |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (`build/crossed/summary.txt`) |
 | `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
+| `make model` | fits the Verilog-A model at tt, runs it on a 220 us buck-ripple capture and 10 us of the same capture on the extracted core, and writes `doc/model_ripple.png`, about 3 CPU-minutes |
+| `make datasheet` | the datasheet's typical curves (`doc/datasheet_*.png` and `doc/datasheet_curves.txt`) from its own runs, about 20 CPU-minutes |
 | `make test` | the tests and the whole sign-off of all three configurations |
 
 ## Layout of the repository
