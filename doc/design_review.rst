@@ -494,6 +494,54 @@ hold checks on the input paths failed before repair. The flow's own hold repair 
 buffers on those paths, and the routed block has 0.16 ns of hold slack at the fast corner
 with its 5% derate (flow bench, ``make flow`` on this tree).
 
+**Model bandwidth 12 to 18 % high.** The first model's buffer had a dominant pole, one
+more pole and a zero, fitted to the loop gain up to three times its crossover. The loop's
+phase stays near -90 degrees up to about 10 MHz and then falls steeply, which one real
+pole cannot follow, so the fit was poor (log residual 0.19 at 0.8 V) and the model's
+bandwidth came out 12 to 18 % above the extracted core's at tt. A complex pole pair in
+place of the second pole, fitted up to twice the crossover, brought the error to 5.4 %
+(tt), 6.4 % (ss_hot) and 9.4 % (ss_cold).
+
+**Model input network.** The remaining error came from the input. The buffer's input
+pair is bootstrapped by the follower, which gives the bus a negative input conductance
+near the crossover, and in the core the selected channel's gate capacitance, lossy
+through its gate drive, cancels it. The model's channel now carries that capacitance,
+half at each end, through a resistance fitted from a 20 MHz sine on the extracted
+channel. The model bench then read 1.3 to 3.1 % at the four corners.
+
+**Model fit refused under the Miller fault.** The bench refuses a loop fit whose log
+residual exceeds a bound, so that a bad fit cannot report a margin. A bound of 0.1
+refused the faulted buffer's fit (0.13), although its margin read within a degree of the
+loop's. The bound is now 0.2; fits of the design reach 0.084 at most. Under the fault the
+model's phase margin is 37.3 degrees at tt against 36.7 degrees on the loop, and its
+unity-gain frequency moves from 31.9 to 38.1 MHz.
+
+**Deselected channel's leakage sign.** With the bus at 0.8 V and 5.5 V on the input, the
+extracted channel draws current from the bus at every corner, because the bus side's
+junction leaks more than the input supplies. The first model applied the magnitude from
+input to bus, the wrong way. The model now keeps the sign.
+
+**Capacitances read at the plateaus' corners.** The channel deck reads its capacitances
+from voltage ramps between DC plateaus. At 0.8 and 1.0 V the reading fell on a plateau's
+corner and gave the deselected bus side 8 % high. They are now read on the falling ramp
+alone.
+
+**Triangle source.** A 20 mV triangle written as a pulse with zero width gave a flat top
+and an abrupt drop in ngspice. The ripple decks use a piecewise-linear source that
+repeats (r=0).
+
+**Solver time of the model bench.** The core's AC at ss_cold took 170 s, about 50 s in
+each transient operating point. With KLU the same bandwidth (to 1e-9) took 14 s a level.
+KLU was compared with the default solver at ss_cold only, on the channel and core decks.
+A shorter transient operating point (10 us in 50 ns steps) stopped with "timestep too
+small" on the channel deck, so the ac bench's recipe stays. With Newton's first
+iteration allowed, the buffer deck's AC found an operating point with no loop gain; it
+now takes the transient one only.
+
+**OpenVAF's target.** OpenVAF compiles for the host's CPU unless told otherwise, which
+can give an object that another machine cannot load. The bench compiles with
+``--target_cpu generic``.
+
 4. Open points
 ==============
 
