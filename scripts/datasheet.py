@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from measure import MeasureError  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.settle import mean_level, worst_settling  # noqa: E402
+from measure.stress import THICK, flatten, judge, read_deck  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "reintap.toml"
 WORK = ROOT / "build" / "datasheet"
@@ -30,6 +31,8 @@ OFFSTATE_VDD = ["3.0", "3.6"]
 DCERR_LEVELS = ["0.1", "0.8", "1.5"]
 DCERR_SAMPLES = 30
 DRAWN = ["rt_buffer", "rt_channel"]
+BELOW_LEVELS = np.round(np.arange(0.0, 3.01, 0.3), 2)
+BELOW_WINDOW = 2e-6
 
 # Windows and band of the settle bench's own measurement
 SETTLE_WINDOWS = [(0.778e-6, 1.378e-6), (1.378e-6, 1.978e-6)]
@@ -45,6 +48,7 @@ sheet_response    benches/datasheet/response.sp
 sheet_settle      benches/datasheet/settle.sp
 sheet_disturbance benches/datasheet/disturbance.sp
 sheet_force       benches/datasheet/force.sp
+sheet_below_range benches/datasheet/below_range.sp
 """
 
 
@@ -240,6 +244,49 @@ def force_data():
     return curves
 
 
+def level_times(time, vddh, levels):
+    """First time at which a rising vddh reaches each level."""
+    time, vddh = np.asarray(time, dtype=float), np.asarray(vddh, dtype=float)
+    if time.shape != vddh.shape or time.size < 2 or not np.all(np.isfinite(vddh)):
+        raise SheetError("vddh is not a finite waveform of the run's time")
+    times = []
+    for level in levels:
+        above = np.nonzero(vddh >= level)[0]
+        if not above.size:
+            raise SheetError(f"vddh never reaches {level:g} V")
+        index = above[0]
+        if index == 0:
+            times.append(float(time[0]))
+            continue
+        before, after = vddh[index - 1], vddh[index]
+        times.append(float(time[index - 1] + (level - before) / (after - before)
+                           * (time[index] - time[index - 1])))
+    if np.any(np.diff(times) < 0):
+        raise SheetError("vddh does not rise through the levels in order")
+    return times
+
+
+def below_range_data():
+    """Largest thick-oxide device voltage around each vddh level of the slow ramp."""
+    curves = {}
+    for corner in CORNERS:
+        folder = run_folder("below", "sheet_below_range", corner)
+        devices, _ = flatten(*read_deck(folder / "run.sp"))
+        devices = [device for device in devices if device.cell in THICK]
+        if not devices:
+            raise SheetError(f"{folder / 'run.sp'}: no thick-oxide device")
+        time, vectors = read_raw(folder / "below_range.raw")
+        if "v(vddh)" not in vectors:
+            raise SheetError(f"{folder / 'below_range.raw'}: no vector v(vddh)")
+        worst = []
+        for moment in level_times(time, vectors["v(vddh)"], BELOW_LEVELS):
+            found = judge(devices, time, vectors, max(moment - BELOW_WINDOW, 0.0),
+                          moment + BELOW_WINDOW)
+            worst.append((found[0].value, found[0].device.name, found[0].pair))
+        curves[corner] = worst
+    return curves
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -384,6 +431,21 @@ def plot_force(plt, curves):
     save(plt, fig, "datasheet_force.png")
 
 
+def plot_below_range(plt, curves):
+    fig, (ax,) = figure(plt, "Deselected input at 5.5 V while vddh rises, " + ", ".join(CORNERS))
+    for corner, worst in curves.items():
+        ax.plot(BELOW_LEVELS, [value for value, _, _ in worst], "o-", color=COLORS[corner],
+                markersize=3, linewidth=1, label=corner)
+    ax.axhline(3.6, color="k", linewidth=0.8, linestyle=":", label="3.6 V rating")
+    ax.axvline(3.0, color="0.5", linewidth=0.8, linestyle="--", label="vddh range starts")
+    ax.set_xlim(-0.1, 3.2)
+    ax.set_ylim(0, 6)
+    ax.set_xlabel("vddh (V), rising at 3 V/ms, vddl absent", fontsize=8)
+    ax.set_ylabel("Largest thick-oxide device voltage (V)", fontsize=8)
+    ax.legend(fontsize=6, loc="lower left", ncol=3)
+    save(plt, fig, "datasheet_below_range.png")
+
+
 # ------------------------------------------------------------------------------
 # Text
 # ------------------------------------------------------------------------------
@@ -396,7 +458,7 @@ def table(title, header, rows):
     return lines
 
 
-def curves_text(response, results, waves, worst, errors, force):
+def curves_text(response, results, waves, worst, errors, force, below):
     extracted = "extracted"
     lines = ["Written by scripts/datasheet.py (make datasheet) from its own signoff sim runs.",
              f"Every run simulates {' and '.join(DRAWN)} extracted, as each run's cells.spice says, "
@@ -439,6 +501,14 @@ def curves_text(response, results, waves, worst, errors, force):
     rows.append(["worst"] + [f"{force[corner][1].max():.1f}" for corner in CORNERS])
     lines += table("5 Force resistance, pad to node (Ohm), bench sheet_force, runs tt, ss_cold, "
                    f"ss_hot and ff_hot, {extracted}", ["level"] + CORNERS, rows)
+
+    rows = [[f"{level:.1f} V"] + [f"{below[corner][index][0]:.3f}" for corner in CORNERS]
+            + [f"{below[CORNERS[0]][index][1]} {below[CORNERS[0]][index][2]}"]
+            for index, level in enumerate(BELOW_LEVELS)]
+    lines += table("6 Largest thick-oxide device voltage (V) within 2 us of each vddh level, "
+                   "in0 at 5.5 V deselected, vddl absent, bench sheet_below_range, runs tt, "
+                   f"ss_cold, ss_hot and ff_hot, {extracted}",
+                   ["vddh"] + CORNERS + [f"device at {CORNERS[0]}"], rows)
     return "\n".join(lines) + "\n"
 
 
@@ -465,6 +535,7 @@ def main(argv=None):
             simulate(config, "typical", ["sheet_settle", "sheet_disturbance"], ["tt"], args.jobs)
             simulate(config, "offstate", ["sheet_disturbance"], CORNERS, args.jobs,
                      ["--at", "vdd=" + ",".join(OFFSTATE_VDD)])
+            simulate(config, "below", ["sheet_below_range"], CORNERS, args.jobs)
             simulate(config, "dcerr", ["dcerr"], ["tt"], args.jobs,
                      ["--samples", str(DCERR_SAMPLES), "--at", "vin=" + ",".join(DCERR_LEVELS)])
 
@@ -474,17 +545,19 @@ def main(argv=None):
         worst = worst_run({key: wave[3] for key, wave in waves.items()}, TYPICAL)
         errors = dcerr_data()
         force = force_data()
+        below = below_range_data()
 
         plot_response(plt, response)
         plot_settling(plt, time, vectors, results)
         plot_disturbance(plt, waves, worst)
         plot_dcerr(plt, errors)
         plot_force(plt, force)
+        plot_below_range(plt, below)
     except (SheetError, MeasureError, OSError, subprocess.CalledProcessError) as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
 
-    text = curves_text(response, results, waves, worst, errors, force)
+    text = curves_text(response, results, waves, worst, errors, force, below)
     (DOC / "datasheet_curves.txt").write_text(text)
     print(text, end="")
     return 0

@@ -10,8 +10,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from datasheet import (SheetError, extracted_cells, log_figure, log_levels,  # noqa: E402
-                       read_wrdata, worst_run)
+from datasheet import (SheetError, extracted_cells, level_times, log_figure,  # noqa: E402
+                       log_levels, read_wrdata, worst_run)
 
 CASES = ROOT / "tests" / "cases" / "datasheet"
 
@@ -71,3 +71,30 @@ def test_worst_run_either_order():
         == ("ff_hot", "3.6")
     with pytest.raises(SheetError):
         worst_run({typical: 9.0}, typical)
+
+
+# ------------------------------------------------------------------------------
+# vddh levels of a ramp
+# ------------------------------------------------------------------------------
+
+def test_level_times_of_a_ramp():
+    # 3 V per ms, sampled every 10 us: 1.5 V at 0.5 ms, 3.0 V at 1 ms
+    time = [step * 10e-6 for step in range(111)]
+    vddh = [min(3.3, 3000.0 * moment) for moment in time]
+    assert level_times(time, vddh, [0.0, 0.15, 1.5, 3.0]) == pytest.approx(
+        [0.0, 50e-6, 0.5e-3, 1e-3], abs=1e-9)
+
+
+def test_level_times_between_samples():
+    assert level_times([0.0, 1.0], [0.0, 2.0], [0.5]) == pytest.approx([0.25])
+
+
+@pytest.mark.parametrize("time, vddh, levels", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [2.5]),          # never reached
+    ([0.0, 1.0], [0.0, float("nan")], [0.5]),           # garbled
+    ([0.0, 1.0, 2.0], [0.0, 2.0], [0.5]),               # lengths differ
+    ([0.0, 1.0, 2.0], [0.0, 2.0, 1.0], [1.5, 1.0]),     # levels out of order
+])
+def test_level_times_bad_input_fails(time, vddh, levels):
+    with pytest.raises(SheetError):
+        level_times(time, vddh, levels)
