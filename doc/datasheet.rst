@@ -1,0 +1,763 @@
+=====================================
+rein-tap analog test bus, datasheet
+=====================================
+
+1. Description
+==============
+
+rein-tap connects one of four internal nodes of a 5 V buck and charger power-management
+chip in IHP SG13G2 to an ESD-protected analog pad. In observe mode a production tester
+watches the selected node at switching speed through a unity-gain buffer. In force mode
+the buffer is disabled and the tester drives a trim voltage from the pad into the node.
+
+Each input passes through two stacked sg13_hv NMOS switches whose gates are biased at
+different levels while the channel is off, so a deselected input may swing from 0 to
+5.5 V while no device sees more than 3.6 V across any pair of terminals. A sequencer in
+1.2 V logic makes every change of channel or mode break-before-make. The main figure is
+an observe bandwidth of at least 15 MHz into the tester's 30 pF and 100 kOhm.
+
+Features:
+
+- four inputs, 0 to 5.5 V while deselected, 0.1 to 1.5 V while observed or forced
+- observe bandwidth 18.8 MHz or more, settling to 2 mV within 291 ns after a channel
+  change
+- DC error before trim within 5.4 mV (mean and 3 sigma over mismatch)
+- off-state disturbance at most 2.4 mV from a 0 to 5.5 V, 2 MHz square on a deselected
+  input
+- force path of at most 265 Ohm from pad to node
+- 4.5 mW in observe mode, 116 uA or less in idle
+- VDDH 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, -40 to 125 C
+
+Every figure in this datasheet names the run that made it and whether it comes from the
+extracted layout, the schematic or the Verilog-A model. *Extracted* means that rt_buffer
+and rt_channel (with its level shifter) were simulated from their drawn layouts,
+extracted with capacitance only, while rt_bias, rt_vmid, rt_pad, the core's own level
+shifters and the sequencer's standard cells were schematics with junction areas and
+estimated wire loads. Unless stated otherwise the figures come from the ``signoff run``
+of ``signoff/reintap.toml`` that ``.ci/run`` made on a clean clone on 2026-12-20 (the
+*CI run*).
+
+2. Block diagram
+================
+
+The signal path is shown below. The series resistor lies outside the buffer's loop, so
+the buffer stays stable into the tester's capacitance.
+
+::
+
+               rt_channel (x4)                            rt_buffer               rt_pad
+   in0 --+--M1--mid--M2--+                               +--------+       100 Ohm rppd
+         |   G1   |   G2  |                               |        |
+         |  keeper, assist +------------- bus ----------->| +      |--outi--/\/\--+-- pad
+   in1 ---  ...            |                          +-->| -      |   |           |
+   in2 ---  ...            |                          |   +--------+   |        ggNMOS
+   in3 ---  ...            |                          +----------------+
+                           +<------------- force switch <--------------+ (outi)
+   rt_vmid: vmid (G1 off level, keeper and assist rail), vmref (gate reference)
+   rt_bias: buffer and vmid bias          rt_ls: latch level shifters, vddl to vddh
+   rt_seq:  ch_on[3:0], buf_en, force_on from clk, rst_n, sel[1:0], obs_en, force_en
+
+The blocks are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 55 30
+
+   * - Block
+     - Function
+     - View
+   * - rt_channel
+     - stacked switch M1 and M2, keeper and assist on the middle node, G1 and G2 drivers
+       through cascodes at vmref, one rt_ls
+     - drawn (5,406 um²) and extracted
+   * - rt_buffer
+     - PMOS-input two-stage Miller amplifier wired as a follower, 2.5 pF Miller capacitor
+       with nulling resistor, high-impedance output while disabled
+     - drawn (27,752 um²) and extracted
+   * - rt_pad
+     - 100 Ohm series rppd, NMOS force switch, gate-grounded NMOS clamps at pad and outi
+     - schematic
+   * - rt_vmid
+     - rppd ladder with replica diode, PMOS follower, 29 pF MIM decoupling
+     - schematic
+   * - rt_bias
+     - rppd-referenced bias currents
+     - schematic
+   * - rt_ls
+     - latch level shifter held off while vddl is absent
+     - schematic (drawn inside rt_channel)
+   * - rt_seq
+     - break-before-make sequencer in sg13g2_stdcell
+     - synthesised; placed and routed by the kit's OpenROAD flow
+
+3. Pins
+=======
+
+The IP's pins are listed in the following table. Logic inputs are synchronous to clk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 33 40
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - in0 to in3
+     - analog
+     - 0 to 5.5 V deselected, 0.1 to 1.5 V observed or forced
+     - observed and forced nodes
+   * - pad
+     - analog
+     - 0.1 to 1.5 V
+     - tester pin, 30 pF and 100 kOhm load
+   * - vddh
+     - supply
+     - 3.0 to 3.6 V
+     - switch drive, buffer, mid-rail
+   * - vddl
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer, level-shifter inputs
+   * - vss
+     - ground
+     -
+     - substrate and return
+   * - clk
+     - logic
+     - 20 MHz
+     - sequencer clock
+   * - rst_n
+     - logic
+     -
+     - asynchronous reset, every channel and the buffer off
+   * - sel[1:0]
+     - logic
+     -
+     - channel number
+   * - obs_en
+     - logic
+     -
+     - connect the selected channel
+   * - force_en
+     - logic
+     -
+     - force mode, valid with obs_en
+
+The sequencer's states are given below. Any change of state first clears every ch_on and
+force_on and waits two clock cycles (100 ns) before the new state is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - obs_en
+     - force_en
+     - ch_on
+     - buf_en
+     - force_on
+   * - idle
+     - 0
+     - x
+     - 0
+     - 0
+     - 0
+   * - observe
+     - 1
+     - 0
+     - one-hot of sel
+     - 1
+     - 0
+   * - force
+     - 1
+     - 1
+     - one-hot of sel
+     - 0
+     - 1
+
+4. Absolute maximum ratings
+===========================
+
+The ratings below follow from the 3.6 V that every sg13_hv device may see between any
+two terminals, and 1.65 V for the thin-oxide devices of the sequencer. Ratings beyond
+the operating range were not simulated, so no margin above them is claimed. ESD was not
+simulated; the clamps are modelled as load and leakage only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Quantity
+     - Rating
+     - Condition
+   * - VDDH
+     - 3.6 V
+     - devices across the rail see VDDH
+   * - VDDL
+     - 1.32 V
+     - highest level simulated
+   * - Deselected input
+     - 0 to 5.5 V
+     - with VDDH 3.0 to 3.6 V
+   * - Observed or forced input, pad
+     - 0.1 to 1.5 V
+     - M1 of the selected channel is overstressed above about 1.9 V
+   * - Junction temperature
+     - -40 to 125 C
+     -
+
+While VDDH is below its range, a deselected input at 5.5 V is not protected, because
+the mid-rail that holds M1's gate follows VDDH. The curve and table below give the largest
+thick-oxide device voltage within 2 us of each VDDH level, for 5.5 V on deselected in0
+while VDDH rises at 3 V/ms with VDDL absent. They come from ``make datasheet`` (bench
+sheet_below_range, extracted, four corners). The device is M1 of that channel, from drain
+to source at the lowest levels and from gate to drain above them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDDH
+     - 0 V
+     - 0.6 V
+     - 1.2 V
+     - 1.8 V
+     - 2.4 V
+     - 2.7 V
+     - 3.0 V
+   * - Largest device voltage, worst corner
+     - 5.49 V
+     - 5.18 V
+     - 4.55 V
+     - 4.17 V
+     - 3.80 V
+     - 3.62 V
+     - 3.44 V
+
+.. image:: datasheet_below_range.png
+
+VDDH must therefore reach 2.8 V before a deselected input rises above 3.6 V, or the
+system must accept the excess across M1 for the length of the ramp. From VDDH at 3.0 V on,
+the powerup_stress row holds 3.6 V at every corner (section 6.1). The channels stay open
+while VDDL is absent, so almost no current flows between inputs during the ramp (1.07 uA
+at most, powerup_current).
+
+5. Operating conditions
+=======================
+
+The four corners at which every figure of section 6 is given are listed below. Passives
+(resistors, capacitors) take their worst-case model at the slow corners and their
+best-case model at the fast one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - VDDH
+     - VDDL
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 125 C
+     - wcs
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 125 C
+     - bcs
+
+The tester loads the pad with 30 pF and 100 kOhm, and each input is driven from 1 kOhm.
+Rows marked "3.0 and 3.6 V" were run at both ends of VDDH at each corner and give the
+worse of the two.
+
+6. Electrical characteristics
+=============================
+
+6.1 Signoff rows
+----------------
+
+The table gives each row of the specification and the project's own rows at each corner,
+from the CI run, extracted. Where a row sweeps the input level (0.1, 0.8 and 1.5 V) the
+worst level is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 10 8 8 8 8 6
+
+   * - Parameter
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+   * - Pad error, four inputs observed in turn (whole IP)
+     -
+     - at most 12
+     - 1.517
+     - 1.601
+     - 1.698
+     - 1.506
+     - mV
+   * - Observe bandwidth, -3 dB, input to pad
+     - lowest of 0.1, 0.8, 1.5 V
+     - at least 15
+     - 25.9
+     - 25.3
+     - 18.8
+     - 23.5
+     - MHz
+   * - Observe bandwidth at 0.1 V (own row)
+     -
+     - at least 15
+     - 25.9
+     - 25.3
+     - 18.8
+     - 23.5
+     - MHz
+   * - Settling to 2 mV after a select change 0.2 to 1.4 V
+     - dead time included
+     - at most 400
+     - 254
+     - 291
+     - 283
+     - 230
+     - ns
+   * - DC error, pad minus input, mean and 3 sigma
+     - 30 samples, worst of 0.1, 0.8, 1.5 V
+     - within 12
+     - -5.14 / +2.96
+     - -4.99 / +2.83
+     - -5.19 / +2.74
+     - -5.33 / +3.02
+     - mV
+   * - Off-state disturbance at the pad
+     - 0 to 5.5 V, 2 MHz square, VDDH 3.0 and 3.6 V
+     - at most 5
+     - 2.42
+     - 2.39
+     - 2.09
+     - 2.41
+     - mV
+   * - Largest device voltage in the off state
+     - same square, VDDH 3.0 and 3.6 V
+     - at most 3.6
+     - 3.428
+     - 3.401
+     - 3.434
+     - 3.469
+     - V
+   * - Largest thin-oxide device voltage, off state (own row)
+     - VDDH 3.0 and 3.6 V
+     - at most 1.65
+     - 1.200
+     - 1.080
+     - 1.080
+     - 1.320
+     - V
+   * - Force resistance, pad to node
+     - 0.1 to 1.5 V, plus and minus 100 uA
+     - at most 400
+     - 161
+     - 205
+     - 265
+     - 151
+     - Ohm
+   * - Buffer phase margin into 30 pF
+     - lowest of 0.1, 0.8, 1.5 V
+     - at least 55
+     - 66.4
+     - 66.7
+     - 68.9
+     - 63.8
+     - deg
+   * - Buffer phase margin at 0.1 V (own row)
+     -
+     - at least 55
+     - 73.7
+     - 71.8
+     - 77.8
+     - 75.2
+     - deg
+   * - Observe power, both supplies
+     - tt only
+     - at most 7
+     - 4.52
+     -
+     -
+     -
+     - mW
+   * - Idle current, both supplies (own row)
+     -
+     - at most 150
+     - 86
+     - 64
+     - 67
+     - 116
+     - uA
+   * - Current into a deselected input (own row)
+     - 0.1, 1.0 and 5.5 V
+     - at most 1
+     - 0.82
+     - 0.73
+     - 0.45
+     - 0.83
+     - uA
+   * - Bus leakage from a 5.5 V deselected input (stretch)
+     - 125 C at every corner, bus 0.1 to 1.5 V
+     - at most 1
+     - 0.067
+     - 0.022
+     - 0.022
+     - 0.208
+     - nA
+   * - Mid-rail vmid
+     - VDDH 3.0 and 3.6 V, while switching
+     - 1.9 to 2.6
+     - 2.055 to 2.496
+     - 2.083 to 2.510
+     - 2.048 to 2.479
+     - 2.017 to 2.473
+     - V
+   * - Level-shifter flip (own row)
+     - VDDH 3.0 and 3.6 V
+     - at most 20
+     - 5.6
+     - 8.6
+     - 6.6
+     - 4.2
+     - ns
+   * - Level-shifter device stress (own row)
+     - VDDH 3.0 and 3.6 V
+     - at most 3.6
+     - 3.501
+     - 3.501
+     - 3.501
+     - 3.501
+     - V
+   * - Level-shifter thin-oxide stress (own row)
+     - VDDH 3.0 and 3.6 V
+     - at most 1.65
+     - 1.214
+     - 1.116
+     - 1.101
+     - 1.328
+     - V
+   * - Current between inputs at power-up and vddl loss (own row)
+     - tt, 5 samples
+     - at most 5
+     - 1.07
+     -
+     -
+     -
+     - uA
+   * - Device stress from VDDH at 3.0 V and at vddl loss (own row)
+     - 1 us and 1 ms ramps
+     - at most 3.6
+     - 3.403
+     - 3.406
+     - 3.435
+     - 3.440
+     - V
+   * - Device stress while changing channels (own row)
+     -
+     - at most 3.6
+     - 3.147
+     - 2.951
+     - 2.876
+     - 3.422
+     - V
+   * - Thin-oxide stress while changing channels (own row)
+     -
+     - at most 1.65
+     - 1.419
+     - 1.308
+     - 1.260
+     - 1.581
+     - V
+   * - Device stress through every mode change and vddl loss (own row)
+     - VDDH 3.0 and 3.6 V
+     - at most 3.6
+     - 3.466
+     - 3.494
+     - 3.460
+     - 3.490
+     - V
+   * - Thin-oxide stress through every mode change (own row)
+     - VDDH 3.0 and 3.6 V
+     - at most 1.65
+     - 1.470
+     - 1.428
+     - 1.316
+     - 1.583
+     - V
+
+The sequencer's self-checking testbench and its reset test in Icarus Verilog ran with no
+failed check and no unknown output (logic bench, RTL). The mode bench also prints the time
+the pad takes to come back within 2 mV after VDDL is lost for 2 us and restored while
+observing: 672 ns at worst (ss_hot, 3.0 V), with no limit.
+
+6.2 Model
+---------
+
+The Verilog-A model (``model/rt_tap.va``, compiled by OpenVAF) holds each channel's
+on-resistance against level, a deselected channel's coupling capacitance and leakage to
+the bus, the bus and channel capacitances, the buffer's offset, its loop gain as a
+dominant pole, a complex pole pair and a zero, its slew limits, the series resistor and
+pad capacitance, and the force switch. The model bench fits every parameter at each
+corner from block simulations of the extracted channel and buffer and the schematic pad,
+and then compares the model's -3 dB bandwidth from input to pad with the extracted core's
+at 0.1, 0.8 and 1.5 V. The table gives the model bench's figures in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 13 13 13 13
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Core bandwidth, 0.1 / 0.8 / 1.5 V (MHz, extracted)
+     -
+     - 25.92 / 31.36 / 31.94
+     - 25.27 / 27.98 / 28.44
+     - 18.79 / 26.42 / 26.68
+     - 23.54 / 34.75 / 35.49
+   * - Model bandwidth, 0.1 / 0.8 / 1.5 V (MHz, model)
+     -
+     - 26.38 / 31.40 / 31.88
+     - 25.61 / 27.69 / 28.06
+     - 19.10 / 26.90 / 27.06
+     - 24.08 / 35.82 / 36.45
+   * - Largest bandwidth error (model_agreement)
+     - at most 10 %
+     - 1.77 %
+     - 1.34 %
+     - 1.81 %
+     - 3.05 %
+   * - Phase margin from the fitted loop (own row)
+     - at least 55 deg
+     - 67.65 deg
+     - 66.99 deg
+     - 69.38 deg
+     - 64.38 deg
+
+The model leaves out noise, supply dependence, the loss of VDDL, the sequencer and its
+dead time, mismatch, device stress, the output stage's swing limits and the clamps'
+breakdown. Its force path was not compared with the force bench. The on-resistance
+parabola through the three fitted levels reads up to 16 % high between them (33.4 against
+28.7 Ohm at 1.0 V, ss_cold), which is small against the 1 kOhm source.
+
+6.3 Sequencer
+-------------
+
+The sequencer's netlist from ``make synth`` (40 cells, 867 um²), which the benches
+simulate as the kit's transistor netlists, is placed and routed by the kit's stock
+OpenROAD flow (``make flow``, the flow bench of the CI run). The flow times it at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) stdcell corners with a 5% derate, early and late,
+at a 20 MHz clock with 10 ns of input and output delay and 30 fF on each output. The
+table gives the figures of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - slow
+     - fast
+   * - Worst setup slack
+     - at least 0 ns
+     - 37.75 ns
+     - 39.11 ns
+   * - Worst hold slack
+     - at least 0 ns
+     - 0.39 ns
+     - 0.16 ns
+   * - Violations after detailed routing
+     - 0
+     - 0
+     -
+
+The routed block holds 63 cells (1,129 um²) in a 140 x 140 um die: the 40 of
+the netlist, 20 buffers that the flow added to repair hold on the input paths,
+and 3 clock buffers. The benches simulate the netlist before the flow, without
+those buffers.
+
+7. Typical curves
+=================
+
+The curves below are drawn by ``make datasheet`` (``scripts/datasheet.py``) from its own
+``signoff sim`` runs on this tree, and the buck-ripple capture by ``make model``
+(``scripts/model_ripple.py``). Every run simulates rt_buffer and rt_channel extracted
+and the other blocks as schematics; the figures that each plot carries are listed with
+their runs in ``doc/datasheet_curves.txt``, which the same generator writes. Where a plot
+repeats a figure of section 6.1 it agrees with the CI run to the printed digits.
+
+7.1 Observe response
+--------------------
+
+Gain from the 1 kOhm-driven input to the pad at the four corners, with the input at 0.1 V
+and at 1.5 V. The lowest -3 dB frequency is 18.8 MHz at ss_hot and 0.1 V, where the
+output stage has least headroom.
+
+.. image:: datasheet_response.png
+
+7.2 Settling
+------------
+
+The pad through a select change from 0.2 V to 1.4 V and back, at tt, with the request
+times dotted. It settles to 2 mV in 254 ns and 206 ns after the request, the sequencer's
+100 ns dead time included. Note the overshoot of the rising change (section 9).
+
+.. image:: datasheet_settling.png
+
+7.3 Off-state disturbance
+-------------------------
+
+The pad's deviation from its quiet level while deselected in0 carries a 0 to 5.5 V,
+2 MHz square with 5 ns edges, at tt with VDDH at 3.3 V (2.20 mV peak) and 3.6 V (2.42 mV,
+the worst of the offstate bench's eight runs).
+
+.. image:: datasheet_disturbance.png
+
+7.4 DC error over mismatch
+--------------------------
+
+Pad minus input at 0.1, 0.8 and 1.5 V for the 30 fixed-seed mismatch samples of the
+dcerr row at tt. The error grows more negative with the level (mean -0.47 mV at 0.1 V,
+-1.81 mV at 1.5 V) while sigma stays near 1.1 mV.
+
+.. image:: datasheet_dcerror.png
+
+7.5 Force resistance
+--------------------
+
+Resistance from pad to node in force mode, from steps of plus and minus 100 uA at nine
+levels, at the four corners. It rises with the level as the channel's gate drive falls,
+to 265 Ohm at ss_hot and 1.5 V.
+
+.. image:: datasheet_force.png
+
+7.6 Buck-ripple capture
+-----------------------
+
+In0 carries 1.0 V with a 2 MHz, 20 mV peak-to-peak triangle, while deselected in1
+carries a buck switching node, a 0 to 5.5 V, 2 MHz trapezoid with 5 ns edges, both
+through 1 kOhm. The Verilog-A model, fitted at tt and 1.0 V, runs 220 us of this and the
+last 200 us are analysed. The extracted core runs the first 10.5 us for comparison. The
+plot gives the captured waveform, its error against the input and the pad's spectrum, and
+lists the numbers.
+
+.. image:: model_ripple.png
+
+The figures of the capture are given in the following table (``make model`` on this
+tree, tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model, 200 us
+     - Extracted core, 10 us
+   * - Input ripple, peak to peak
+     - 20.00 mV
+     - 20.00 mV
+   * - Pad ripple, peak to peak
+     - 19.42 mV
+     - 19.38 mV
+   * - Pad minus input, mean
+     - -1.13 mV
+     -
+   * - Pad minus input, rms
+     - 1.34 mV
+     - 1.35 mV
+   * - Pad minus input, peak
+     - 2.32 mV
+     - 2.50 mV
+   * - 2 MHz line at the pad (input 8.11 mV)
+     - 8.04 mV
+     -
+   * - Largest spur at the pad
+     - -18.0 dBc at 6 MHz
+     -
+   * - Model minus core, rms and peak
+     - 0.10 mV and 0.75 mV
+     -
+
+The mean error is mostly the series resistor's drop into the tester's 100 kOhm (1 mV
+at 1.0 V). The largest spur, at 6 MHz, is the triangle's own third harmonic (-19.1 dBc at the
+input). The model and the core differ most
+at the buck's edges, where the coupled charge of the deselected channel reaches the pad.
+
+8. Layout
+=========
+
+rt_buffer and rt_channel are drawn by one klayout.db script each with the kit's
+PCells, pass the kit's KLayout DRC deck with no error, and match their schematics in LVS
+(CI run, ``signoff/rt_buffer.toml`` and ``signoff/rt_channel.toml``). The buffer's input
+pair is a common-centroid quad with dummies. The plots below show both layouts, drawn by
+``make png``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Area
+   * - rt_buffer
+     - 200.8 x 138.2 um
+     - 27,752 um²
+   * - rt_channel with its level shifter
+     - 85.0 x 63.6 um
+     - 5,406 um²
+
+.. image:: rt_buffer_layout.png
+
+.. image:: rt_channel_layout.png
+
+The other blocks are not drawn. The sequencer is placed and routed by the kit's stock
+OpenROAD flow as a separate macro (section 6.3).
+
+9. Limitations
+==============
+
+The design's limits are listed below. Each was seen in the runs named, and none is
+covered by a row of the specification.
+
+- **Stretch bandwidth.** The 25 MHz stretch bandwidth is missed at ss_hot (18.8 MHz) and
+  ff_hot (23.5 MHz).
+- **Wake-up time.** From a buffer enable to a settled pad takes up to about 0.5 us at
+  ss_cold, because the buffer's cascode bias charges from zero. This applies when observe
+  mode starts and when force mode ends.
+- **Pad overshoot.** A 0.2 to 1.4 V channel change overshoots the pad by up to 0.36 V
+  before it settles (settle bench, settle.excursion_mv).
+- **Input range.** An observed or forced input must stay within 0.1 to 1.5 V. Nodes that
+  swing to 5.5 V can be observed only through an attenuator, which is not part of this
+  IP.
+- **Power sequencing.** VDDH must be up before a deselected input rises above 3.6 V
+  (section 4). Ramps of VDDH faster than 1 us were not simulated.
+- **Trim.** The DC error is given before trim. No trim is built into the IP.
+- **Noise.** Noise was not simulated.
+- **ESD.** The pad clamps are simulated as load and leakage only. No ESD event was
+  simulated.
+- **One channel drawn.** Only one channel is drawn. A second drawn channel beside it on
+  the bus would add its own coupling to the off-state disturbance (2.42 mV of 5 mV).

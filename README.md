@@ -36,9 +36,10 @@ level shifters and the sequencer's standard cells are schematics with junction a
 estimated wire loads. Every simulated bench of `signoff/reintap.toml` includes at least
 one drawn block, so none of its rows is a schematic figure alone. signoff's own table
 (`build/signoff/reintap/spec/values.csv`) labels these figures "schematic"; the decks
-in each run folder hold the extracted subcircuits. *RTL* means Icarus Verilog. No figure
-comes from a model yet. Limits are the specification's; rows marked *own row* are the
-project's.
+in each run folder hold the extracted subcircuits. *RTL* means Icarus Verilog. *Model*
+means the Verilog-A model with the parameters that the model bench fitted at that corner
+from the extracted blocks, and *flow* the stock OpenROAD flow's routed sequencer timed by
+OpenSTA. Limits are the specification's; rows marked *own row* are the project's.
 
 ### Whole IP (`signoff/reintap.toml`, bench in parentheses)
 
@@ -57,8 +58,10 @@ project's.
 | Mid-rail (vmid) | 1.9 to 2.6 V | 2.017 to 2.510 V | all corners, 3.0 and 3.6 V | extracted | met |
 | Sequencer testbench failures (logic) | 0 | 0 | one run | RTL | met |
 | Unknown outputs after reset (logic) | 0 | 0 | one run | RTL | met |
-| Model against core, bandwidth error (model) | at most 10 % | none | | | not built, pending |
-| Sequencer setup slack, hold slack, route violations (flow) | at least 0, at least 0, 0 | none | | | not built, pending |
+| Model against core, largest bandwidth error at 0.1, 0.8, 1.5 V (model) | at most 10 % | 3.05 % | ff_hot | model against extracted | met |
+| Sequencer setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 37.75 ns | slow | flow | met |
+| Sequencer hold slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.16 ns | fast | flow | met |
+| Sequencer violations after detailed routing (flow) | 0 | 0 | one run | flow | met |
 | Bandwidth (stretch, ac) | at least 25 MHz | 18.8 MHz | ss_hot (23.5 MHz at ff_hot) | extracted | missed at ss_hot and ff_hot, stretch |
 | Bus leakage at 125 C (stretch, leak) | at most 1 nA | 0.208 nA | ff_hot | extracted | met, stretch |
 | Bandwidth at 0.1 V (own row, ac) | at least 15 MHz | 18.8 MHz | ss_hot | extracted | met |
@@ -75,6 +78,7 @@ project's.
 | Device stress through every mode change and vddl loss (own row, modes) | at most 3.6 V | 3.494 V | ss_cold, 3.6 V | extracted | met |
 | Thin-oxide stress through every mode change (own row, modes) | at most 1.65 V | 1.583 V | ff_hot, 3.0 V | extracted | met |
 | Thin-oxide stress in the off state (own row, offstate) | at most 1.65 V | 1.320 V | ff_hot, 3.0 V | extracted | met |
+| Model's phase margin from its fitted loop (own row, model) | at least 55 deg | 64.4 deg | ff_hot | model | met |
 
 The mode bench also prints the time the pad takes to come back within 2 mV of its value
 before vddl was lost (modes.return_ns, no limit): 672 ns at worst (ss_hot, 3.0 V).
@@ -97,9 +101,10 @@ Figures still unmet, and parts not yet built, are listed with their reasons in
 ## Building and signing off
 
 The project needs these tools on the machine: ngspice, Icarus Verilog, Yosys, Magic,
-netgen and KLayout with the IHP SG13G2 PDK under `PDK_ROOT`, a Python with the klayout
+netgen and KLayout with the IHP SG13G2 PDK under `PDK_ROOT`, OpenVAF for the Verilog-A
+model, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, a Python with the klayout
 module in `PYTHON_EXE` for the layout scripts and the PDK's DRC deck, Python 3 with numpy,
-scipy and pytest, and `signoff`, the group's sign-off command. Only a run of `signoff`
+scipy, matplotlib and pytest, and `signoff`, the group's sign-off command. Only a run of `signoff`
 whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
@@ -141,11 +146,13 @@ The make targets are listed below.
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the levels rt_core and rt_top |
+| `model/` | the Verilog-A model of the test bus (OpenVAF) |
+| `flow/` | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
 | `layout/` | one klayout.db script a drawn block (rt_buffer, rt_channel with its level shifter) |
 | `rtl/` | the sequencer and its testbenches |
-| `benches/` | ngspice decks, one a bench |
-| `measure/` | settling-time and device-stress measurement (Python) |
-| `scripts/` | synthesis, SPICE conversion of the sequencer, logic bench, finger merge, layout pictures, crossed corners |
+| `benches/` | ngspice decks, one a bench; `benches/model/` holds the model bench's decks and `benches/datasheet/` the datasheet's |
+| `measure/` | settling-time, device-stress, model-fit and ripple measurement (Python) |
+| `scripts/` | synthesis, SPICE conversion of the sequencer, flow, logic bench, model bench and ripple capture, finger merge, layout pictures, crossed corners, datasheet curves |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and scripts, test inputs, planted faults |
-| `doc/` | design review, design notes and layout pictures |
+| `doc/` | datasheet with its curves, design review with its notes on each design failure, layout pictures |
