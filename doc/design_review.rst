@@ -542,6 +542,13 @@ now takes the transient one only.
 can give an object that another machine cannot load. The bench compiles with
 ``--target_cpu generic``.
 
+**Datasheet runs.** ngspice read ``$level.txt`` in a control loop's file name as a
+variable named ``level.txt``, so the response deck's output files carry no suffix. The
+run of a deselected 5.5 V input under a 1 ms VDDH ramp stopped at ss_cold with
+"timestep too small" on ch0 at 0.37 ms, with the same options as the powerup bench's slow
+ramp, which runs to the end; a 1 TOhm shunt on every node (rshunt) ran it to the end, as
+it does in the datasheet's settling deck.
+
 4. Open points
 ==============
 
