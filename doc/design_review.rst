@@ -581,3 +581,10 @@ specification; none of them is mended yet.
   channel.
 - **Fast supply ramps.** The powerup bench ramps vddh in 1 us. A faster ramp, or vddh
   rising while vddl is already up, is not simulated.
+- **Routed sequencer.** The benches simulate the sequencer's netlist before placement.
+  The flow adds 20 hold buffers on the input paths and 3 clock buffers, which only the
+  flow's timing sees.
+- **Model's force path.** The model's force path (series resistor, force switch and
+  channel) takes its parameters from the block fits, but was not compared with the force
+  bench. Its slew rates were compared with transistors only inside the buck-ripple
+  capture at tt.
