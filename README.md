@@ -26,8 +26,9 @@ bias, so that a deselected input can swing from 0 to 5.5 V while no device sees 
 The tables below give the worst figure of each row over the four corners (tt, ss_cold,
 ss_hot and ff_hot) and every level the row names. They come from the `signoff run` of
 each configuration that `.ci/run` made on a clean clone of this tree on 2026-12-20, which
-took 19 minutes on 8 cores and ended `SIGNOFF OPEN` for `signoff/reintap.toml` and
-`SIGNOFF PASS` for `signoff/rt_buffer.toml` and `signoff/rt_channel.toml`.
+took 25 minutes on 8 cores (168 CPU-minutes) and ended `SIGNOFF PASS` for
+`signoff/reintap.toml`, `signoff/rt_buffer.toml` and `signoff/rt_channel.toml`.
+`signoff/pending` is empty.
 
 In the source column, *extracted* means that the bench simulated rt_buffer and
 rt_channel (with its level shifter) from their drawn layouts, extracted with capacitance
@@ -82,6 +83,11 @@ OpenSTA. Limits are the specification's; rows marked *own row* are the project's
 
 The mode bench also prints the time the pad takes to come back within 2 mV of its value
 before vddl was lost (modes.return_ns, no limit): 672 ns at worst (ss_hot, 3.0 V).
+
+The same run applies each of the four planted faults to a copy of the tree, and each
+fails its row: a G1 pull-down returned to vss (offstate_stress), the Miller capacitor at
+a tenth of its area in schematic and layout (phase_margin, and the model's phase margin,
+33.7 to 38.7 deg over the four corners), and a dead time of zero cycles (logic_bench).
 
 ### Drawn blocks alone
 
