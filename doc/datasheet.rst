@@ -574,8 +574,9 @@ The sequencer's netlist from ``make synth`` (40 cells, 867 um²), which the benc
 simulate as the kit's transistor netlists, is placed and routed by the kit's stock
 OpenROAD flow (``make flow``, the flow bench of the CI run). The flow times it at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) stdcell corners with a 5% derate, early and late,
-at a 20 MHz clock with 10 ns of input and output delay and 30 fF on each output. The
-table gives the figures of that run.
+at a 20 MHz clock with input and output delays of 10 ns for setup and 0 ns for hold and
+30 fF on each output. Both corners use the flow's one parasitic extraction. The table
+gives the figures of that run.
 
 .. list-table::
    :header-rows: 1
