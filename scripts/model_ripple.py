@@ -5,7 +5,6 @@
 
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -15,10 +14,12 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
 from measure import MeasureError  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.ripple import error, peak_to_peak, spectrum  # noqa: E402
+from model_bench import BenchError, card_text, compile_model, run_ngspice  # noqa: E402
 
 OUT = ROOT / "build" / "model"
 PNG = ROOT / "doc" / "model_ripple.png"
@@ -30,9 +31,6 @@ FUNDAMENTAL = 2e6
 SETTLE      = 20e-6               # model capture analysed from here
 PERIODS     = 400                 # 200 us
 CROSS       = (0.5e-6, 10.5e-6)   # transistor capture, after its first period
-
-ERRORS = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep too small",
-                    re.IGNORECASE | re.MULTILINE)
 
 
 class RippleRunError(Exception):
@@ -72,20 +70,10 @@ def model_capture(params):
     work = OUT / "capture"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    osdi = work / "rt_tap.osdi"
-    run(["openvaf", "--target_cpu", "generic", "-o", str(osdi), str(ROOT / "model" / "rt_tap.va")])
-    fields = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    osdi = compile_model(work)
     card = work / "card.sp"
-    card.write_text(f"* fitted at tt and {LEVEL} V\n.model tap rt_tap sel=0 force_on=0 {fields}\n")
-    deck = (ROOT / "benches" / "model" / "ripple_model.sp").read_text()
-    deck = deck.replace("@card@", str(card)).replace("@osdi@", str(osdi))
-    (work / "ripple_model.sp").write_text(deck)
-    with open(work / "ripple_model.log", "w") as stream:
-        result = subprocess.run(["ngspice", "-b", "ripple_model.sp"], cwd=work, stdout=stream,
-                                stderr=subprocess.STDOUT)
-    text = (work / "ripple_model.log").read_text(errors="replace")
-    if result.returncode != 0 or ERRORS.search(text):
-        raise RippleRunError(f"model capture failed, see {work / 'ripple_model.log'}")
+    card.write_text(f"* fitted at tt and {LEVEL} V\n" + card_text("tap", params))
+    run_ngspice("ripple_model", work, {"card": card, "osdi": osdi}, ["ripple_model.raw"])
     return read_raw(work / "ripple_model.raw")
 
 
@@ -221,6 +209,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (RippleRunError, MeasureError, OSError, KeyError) as failure:
+    except (RippleRunError, BenchError, MeasureError, OSError, KeyError) as failure:
         log(f"model_ripple: {failure}")
         sys.exit(1)
