@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from measure.model_fit import read_table  # noqa: E402
 from measure.raw import read_raw  # noqa: E402
 from measure.settle import mean_level, worst_settling  # noqa: E402
 from measure.stress import THICK, flatten, judge, read_deck  # noqa: E402
@@ -65,19 +66,16 @@ def read_wrdata(path, columns):
     path = Path(path)
     if not path.is_file():
         raise SheetError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != columns:
+    header = path.read_text().splitlines()[:1]
+    if not header or header[0].split() != columns:
         raise SheetError(f"{path}: header is not {' '.join(columns)}")
     try:
-        table = np.array([[float(word) for word in line.split()] for line in lines[1:]
-                          if line.strip()])
-    except ValueError:
-        raise SheetError(f"{path}: a value does not parse") from None
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(columns):
+        scale, vectors = read_table(path)
+    except MeasureError as error:
+        raise SheetError(str(error)) from None
+    if scale.size < 2:
         raise SheetError(f"{path}: expected rows of {len(columns)} values")
-    if not np.all(np.isfinite(table)):
-        raise SheetError(f"{path}: values are not finite")
-    return [table[:, index] for index in range(len(columns))]
+    return [scale] + [vectors[name.lower()] for name in columns[1:]]
 
 
 def log_figure(path, name):
