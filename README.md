@@ -26,7 +26,7 @@ bias, so that a deselected input can swing from 0 to 5.5 V while no device sees 
 The tables below give the worst figure of each row over the four corners (tt, ss_cold,
 ss_hot and ff_hot) and every level the row names. They come from the `signoff run` of
 each configuration that `.ci/run` made on a clean clone of this tree on 2026-12-20, which
-took 25 minutes on 8 cores (168 CPU-minutes) and ended `SIGNOFF PASS` for
+took 23 minutes on 8 cores (165 CPU-minutes) and ended `SIGNOFF PASS` for
 `signoff/reintap.toml`, `signoff/rt_buffer.toml` and `signoff/rt_channel.toml`.
 `signoff/pending` is empty.
 
