@@ -3,12 +3,13 @@
 # ==============================================================================
 
 CONFIG ?= signoff/reintap.toml
-CONFIGS = signoff/reintap.toml signoff/rt_buffer.toml signoff/rt_channel.toml
+CONFIGS = signoff/reintap.toml signoff/rt_buffer.toml signoff/rt_channel.toml signoff/rt_vmid.toml \
+          signoff/rt_bias.toml signoff/rt_pad.toml signoff/rt_core.toml
 CORNER ?= tt
 TEMP   ?=
 BENCH  ?= function
 PYTHON ?= python3
-DRAWN  ?= rt_buffer rt_channel
+DRAWN  ?= rt_buffer rt_channel rt_vmid rt_bias rt_pad
 
 # KLayout's Python runs the layout scripts and the kit's DRC deck
 KLAYOUT_PY ?= $(PYTHON_EXE)
@@ -59,15 +60,18 @@ model: extract
 # ------------------------------------------------------------------------------
 # Drawn blocks
 # ------------------------------------------------------------------------------
-layout: $(DRAWN:%=build/layout/%.gds)
+# rt_ls is drawn once and placed by rt_channel; it has no configuration of its own
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/rt_ls.gds
 
 # Each PCell process gets its own TMPDIR, because the kit's library writes there
-build/layout/%.gds: layout/%.py
+build/layout/%.gds: layout/%.py layout/drawing.py
 	mkdir -p $(LAYOUT_TMP)
 	TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PY) $<
 
+build/layout/rt_channel.gds: layout/rt_ls.py
+
 drc: layout
-	for cell in $(DRAWN); do \
+	for cell in $(DRAWN) rt_ls; do \
 	  TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PY) $(KIT_KLAYOUT)/tech/drc/run_drc.py \
 	    --path=build/layout/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
 	    --mp=1 --density_thr=1 --no_density || exit 1; \
@@ -84,9 +88,11 @@ extract: layout
 	  $(PYTHON) scripts/reduce_extracted.py build/extracted/$$cell.spice -o build/reduced/$$cell.spice \
 	  || exit 1; \
 	done
+	signoff extract signoff/reintap.toml rt_ls -D ls_reduced=
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/rt_ls.spice -o build/reduced/rt_ls.spice
 
 png: layout
-	for cell in $(DRAWN); do $(KLAYOUT_PY) scripts/layout_png.py $$cell || exit 1; done
+	for cell in $(DRAWN) rt_ls; do $(KLAYOUT_PY) scripts/layout_png.py $$cell || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Datasheet curves

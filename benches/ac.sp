@@ -1,6 +1,7 @@
 * ac.sp  observe bandwidth from a 1 kOhm-driven input to the pad
 
 .include spice/rt_core.sp
+.include spice/rt_leaves.sp
 .param vin=0.8
 
 * ------------------------------------------------------------------------------

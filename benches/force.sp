@@ -1,6 +1,7 @@
 * force.sp  pad-to-node resistance in force mode at three levels
 
 .include spice/rt_core.sp
+.include spice/rt_leaves.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and enables

@@ -12,9 +12,9 @@ Vs      s     0     5.5
 Rs      s     in    1k
 Vbus    bus   0     {vbus}
 
-Xbias   vddh  0     ibuf  ivmid rt_bias
+Xbias   vddh  0     ibuf  ivmid vmid vkeep rt_bias
 Xvmid   vddh  0     vmid  vmref ivmid rt_vmid
-Xch     in    bus   vmid  vmref on    vddh vddl 0 rt_channel
+Xch     in    bus   vmid  vmref vkeep on    vddh vddl 0 rt_channel
 * rt_bias's buffer output is mirrored in the buffer, so a diode stands in here
 Xpd     ibuf  ibuf  vddh  vddh  sg13_hv_pmos w=4u l=2u
 

@@ -25,7 +25,8 @@ Rfsw     fsw_s  fsw    1k
 * Circuit
 * ------------------------------------------------------------------------------
 
-Xbias    vddh 0 ibuf ivmid rt_bias
+* No vmid here: the keeper reference runs from vddh
+Xbias    vddh 0 ibuf ivmid vddh vkeep rt_bias
 Rvmid    vddh   ivmid  100k
 
 Vin      in_s   0      {vin}
@@ -37,9 +38,9 @@ Xpad     vddh 0 outi pad bus fsw rt_pad
 Cpad     pad    0      30p
 Rpad     pad    0      100k
 
-* Voltage injection in series with the feedback. The loop stays closed at DC,
-* and since outi drives only inn's gate the injection point is not loaded, so
-* -v(outi)/v(inn) is the loop gain.
+* Voltage injection in series with the feedback. The loop stays closed at DC.
+* outi also drives rt_pad, but on the source's low-impedance side, and inn's side
+* sees only a gate, so -v(outi)/v(inn) is the loop gain.
 Vinj     inn    outi   dc 0 ac 1
 
 .control

@@ -33,12 +33,12 @@ Rload   pad   0     100k
 * ------------------------------------------------------------------------------
 * Channel passing 0.8 V onto the bus
 * ------------------------------------------------------------------------------
-Xbias   vddh  0     ibuf  ivmid rt_bias
+Xbias   vddh  0     ibuf  ivmid vmid vkeep rt_bias
 Xvmid   vddh  0     vmid  vmref ivmid rt_vmid
 Xpd     ibuf  ibuf  vddh  vddh  sg13_hv_pmos w=4u l=2u
 Vs      s     0     0.8
 Rs      s     in    1k
-Xch     in    bus   vmid  vmref chon  vddh vddl 0 rt_channel
+Xch     in    bus   vmid  vmref vkeep chon  vddh vddl 0 rt_channel
 Rbus    bus   0     100k
 XCbus   bus   0     cparasitic c=1.5p
 

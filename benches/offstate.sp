@@ -1,6 +1,7 @@
 * offstate.sp  pad disturbance and device stress from a 5.5 V square on a deselected input
 
 .include spice/rt_core.sp
+.include spice/rt_leaves.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and enables
@@ -43,6 +44,12 @@ let dev = abs(v(pad) - quiet)
 meas tran peak max dev from=1u to=2u
 let disturb = peak*1000
 echo "disturb_mv = $&disturb"
+* How far mid strays from vmid on the square's high plateaus, where the keeper holds it
+let droop = abs(v(xdut.vmid) - v(xdut.xch0.mid))
+meas tran droop_first max droop from=1.05u to=1.25u
+meas tran droop_second max droop from=1.55u to=1.75u
+let mid_droop = max(droop_first, droop_second)*1000
+echo "mid_droop_mv = $&mid_droop"
 write offstate.raw
 .endc
 .end

@@ -10,7 +10,7 @@
 * offstate bench
 Vdd     vddh  0     pwl(0 0 100n {vdd})
 Vl      vddl  0     pwl(0 0 100n {vddl})
-Xbias   vddh  0     ibuf  ivmid rt_bias
+Xbias   vddh  0     ibuf  ivmid vmid vkeep rt_bias
 Xvmid   vddh  0     vmid  vmref ivmid rt_vmid
 * rt_bias's buffer output is mirrored in the buffer, so a diode stands in here
 Xpd     ibuf  ibuf  vddh  vddh  sg13_hv_pmos w=4u l=2u
@@ -28,7 +28,7 @@ Rbus    b     bus   1k
 XCbus   bus   0     cparasitic c=1.5p
 XCin    in    0     cparasitic c=30f
 
-Xch     in    bus   vmid  vmref on    vddh vddl 0 rt_channel
+Xch     in    bus   vmid  vmref vkeep on    vddh vddl 0 rt_channel
 
 .control
 set num_threads=1
@@ -40,6 +40,12 @@ let dev = abs(v(bus) - quiet)
 meas tran peak max dev from=1u to=2u
 let bus_mv = peak*1000
 echo "bus_disturb_mv = $&bus_mv"
+* How far mid strays from vmid on the square's high plateaus, where the keeper holds it
+let droop = abs(v(vmid) - v(xch.mid))
+meas tran droop_first max droop from=1.05u to=1.25u
+meas tran droop_second max droop from=1.55u to=1.75u
+let mid_droop = max(droop_first, droop_second)*1000
+echo "mid_droop_mv = $&mid_droop"
 write offstate.raw
 .endc
 .end

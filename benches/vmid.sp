@@ -1,6 +1,7 @@
 * vmid.sp  mid-rail extremes while channels switch beside 5.5 V inputs
 
 .include spice/rt_core.sp
+.include spice/rt_leaves.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and enables

@@ -2,128 +2,15 @@
 # rt_buffer.py  layout of the rein-tap buffer
 # ==============================================================================
 
-import os
-import sys
-
-try:
-    import pya as db
-except ImportError:
-    import klayout.db as db
-
-# Outside the KLayout application the kit's PCell library must be loaded by hand
-if "SG13_dev" not in db.Library.library_names():
-    KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    sys.path[:0] = [KIT + "/python", KIT + "/python/pycell4klayout-api/source/python"]
-    import sg13g2_pycell_lib  # noqa: F401
+from drawing import Sheet, new_layout, write
 
 OUTPUT = "build/layout/rt_buffer.gds"
 
-ly = db.Layout()
-ly.dbu = 0.001
-ly.technology_name = "sg13g2"
-top = ly.create_cell("rt_buffer")
-
-LAYERS = {
-    "Activ": 1, "GatPoly": 5, "Cont": 6, "Metal1": 8, "Metal2": 10, "pSD": 14, "Via1": 19,
-    "Via2": 29, "Metal3": 30, "NWell": 31, "ThickGateOx": 44, "Via3": 49, "Metal4": 50,
-    "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-}
-
-
-# ------------------------------------------------------------------------------
-# Drawing primitives (um)
-# ------------------------------------------------------------------------------
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def rect(layer, x1, y1, x2, y2, purpose=0):
-    box = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
-    top.shapes(ly.layer(LAYERS[layer], purpose)).insert(box)
-
-
-def pad(layer, x, y, size):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(x, y, low, high):
-    # Metal1 pads always sit on a wire; upper pads are 0.39 um so a lone one meets the minimum area
-    for level in range(low, high):
-        pad(f"Via{level}", x, y, 0.19)
-    for level in range(low, high + 1):
-        pad(f"Metal{level}", x, y, 0.29 if level == 1 else 0.39)
-
-
-def hwire(layer, x1, x2, y, width=0.3):
-    rect(layer, x1, y - width / 2, x2, y + width / 2)
-
-
-def vwire(layer, x, y1, y2, width=0.3):
-    rect(layer, x - width / 2, y1, x + width / 2, y2)
-
-
-def label(layer, text, x, y, size=0.4):
-    rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, purpose=2)
-    top.shapes(ly.layer(LAYERS[layer], 25)).insert(db.Text(text, db.Trans(db.Point(nm(x), nm(y)))))
-
-
-def pcell(name, params, x, y):
-    cell = ly.create_cell(name, "SG13_dev", params)
-    drawn = cell.pcell_parameters_by_name()
-    for key, value in params.items():
-        if str(drawn[key]) != str(value):
-            raise RuntimeError(f"{name}: {key} is {drawn[key]}, wanted {value}")
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
-    return cell
-
-
-def tap(kind, x, y, width, length):
-    pcell(kind, {"w": f"{width:g}u", "l": f"{length:g}u"}, x, y)
-
-
-class Mos:
-    """One PCell transistor: source/drain strip centres and gate finger centres, in um."""
-
-    def __init__(self, kind, w, l, ng, x, y):
-        self.cell = pcell(kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": ng}, x, y)
-        self.l, self.ng = l, ng
-        self.pitch = l + 0.38
-        self.x0, self.y0, self.y1 = x, y, y + w / ng
-        self.x1 = x + ng * self.pitch + 0.3
-        self.strips = [x + 0.15 + i * self.pitch for i in range(ng + 1)]
-        self.fingers = [x + 0.34 + i * self.pitch + l / 2 for i in range(ng)]
-        drawn = sorted(s.bbox().center().x for s in self.cell.shapes(ly.layer(8, 0)).each())
-        if [nm(v - x) for v in self.strips] != drawn:
-            raise RuntimeError(f"{kind} w={w} l={l} ng={ng}: strips differ from the PCell's")
-
-    def gate(self, side, x_from=None, x_to=None):
-        """Poly strap over every finger end, with a contact per finger and a Metal1 bar."""
-        y = self.y1 + 0.34 if side == "top" else self.y0 - 0.34
-        left = self.x0 + 0.34
-        right = self.fingers[-1] + self.l / 2
-        rect("GatPoly", left, y - 0.16, right, y + 0.16)
-        for x in self.fingers:
-            pad("Cont", x, y, 0.16)
-        rect("Metal1", left if x_from is None else x_from, y - 0.13, right if x_to is None else x_to, y + 0.13)
-        return y
-
-    def side_gate(self):
-        """A single finger's strap run out to the left, contacted beside the device (top side)."""
-        y = self.y1 + 0.34
-        rect("GatPoly", self.x0 - 0.55, y - 0.16, self.fingers[0] + self.l / 2, y + 0.16)
-        pad("Cont", self.x0 - 0.3, y, 0.16)
-        pad("Metal1", self.x0 - 0.3, y, 0.31)
-        return self.x0 - 0.3, y
-
-    def run(self, index, y):
-        """Extend a strip's Metal1 to y."""
-        x = self.strips[index]
-        rect("Metal1", x - 0.08, min(self.y0, y), x + 0.08, max(self.y1, y))
-
-    def down(self, indices, y, high=2):
-        for index in indices:
-            via(self.strips[index], y, 1, high)
+ly = new_layout()
+sheet = Sheet(ly, "rt_buffer")
+rect, pad, via, hwire, vwire, label, pcell, tap = (
+    sheet.rect, sheet.pad, sheet.via, sheet.hwire, sheet.vwire, sheet.label, sheet.pcell, sheet.tap)
+Mos = sheet.mos
 
 
 def bus(layer, x1, x2, y, width=1.0):
@@ -538,6 +425,4 @@ rect("ThickGateOx", 55.5, 40.6, 65.2, GEN_Y + 2.0)
 rect("ThickGateOx", 1.2, TAP_UP - 0.4, 151.5, RAIL_TOP + 1.6)
 rect("ThickGateOx", 151.5, TAP_UP - 0.4, 154.4, TAP_UP + 1.5)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-ly.write(OUTPUT)
-print(f"wrote {OUTPUT}")
+write(ly, OUTPUT)

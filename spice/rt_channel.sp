@@ -2,7 +2,7 @@
 * rt_channel.sp  stacked thick-oxide switch channel with its gate drive
 * ==============================================================================
 
-.subckt rt_channel in bus vmid vmref on vddh vddl vss
+.subckt rt_channel in bus vmid vmref vkeep on vddh vddl vss
 
 * ------------------------------------------------------------------------------
 * Stacked switch
@@ -14,8 +14,10 @@ XM2     mid   g2    bus   vss   sg13_hv_nmos w=200u l=0.6u ng=20
 * ------------------------------------------------------------------------------
 * Mid-node keeper and edge assist
 * ------------------------------------------------------------------------------
-* Long keeper stays under 1 uA into a low deselected input
-XPkeep  mid   g2    vmid  vddh  sg13_hv_pmos w=0.3u l=8u
+* The keeper is a mirror of rt_bias's reference from vmid, so its current no longer
+* follows vmid. G2 switches it through a cascode, off while the channel is selected.
+XPkeep  kp    vkeep vmid  vddh  sg13_hv_pmos w=1u l=4u
+XPkeepc mid   g2    kp    vddh  sg13_hv_pmos w=1u l=0.5u
 * The assist lifts mid to vmid within a 5 ns input edge and is off while the input is low
 XNassist vmid in    mid   vss   sg13_hv_nmos w=20u l=0.6u ng=2
 

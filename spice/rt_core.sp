@@ -8,10 +8,10 @@
 * ------------------------------------------------------------------------------
 * Channels
 * ------------------------------------------------------------------------------
-Xch0    in0   bus   vmid  vmref ch_on0 vddh vddl vss rt_channel
-Xch1    in1   bus   vmid  vmref ch_on1 vddh vddl vss rt_channel
-Xch2    in2   bus   vmid  vmref ch_on2 vddh vddl vss rt_channel
-Xch3    in3   bus   vmid  vmref ch_on3 vddh vddl vss rt_channel
+Xch0    in0   bus   vmid  vmref vkeep ch_on0 vddh vddl vss rt_channel
+Xch1    in1   bus   vmid  vmref vkeep ch_on1 vddh vddl vss rt_channel
+Xch2    in2   bus   vmid  vmref vkeep ch_on2 vddh vddl vss rt_channel
+Xch3    in3   bus   vmid  vmref vkeep ch_on3 vddh vddl vss rt_channel
 
 * ------------------------------------------------------------------------------
 * Enables
@@ -24,7 +24,7 @@ Xlsfrc  force_on fsw   fswx   fswh  fswbh fswb  vddh vddl vmref vss rt_ls
 * ------------------------------------------------------------------------------
 * Bias and mid-rail
 * ------------------------------------------------------------------------------
-Xbias   vddh  vss   ibuf  ivmid rt_bias
+Xbias   vddh  vss   ibuf  ivmid vmid  vkeep rt_bias
 Xvmid   vddh  vss   vmid  vmref ivmid rt_vmid
 
 * ------------------------------------------------------------------------------
@@ -36,9 +36,15 @@ Xpad    vddh  vss   outi  pad   bus   fsw   rt_pad
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* Bus and vmid run past all four channels, about 400 um each
+* Bus, vmid, vmref and vkeep run past all four channels, about 400 um each
 XCwbus  bus   vss   cparasitic c=80f
 XCwvmid vmid  vss   cparasitic c=80f
+XCwvref vmref vss   cparasitic c=80f
+XCwkeep vkeep vss   cparasitic c=80f
+* Enables from the core's level shifters to the buffer and the pad, about 100 um
+XCwen   en    vss   cparasitic c=20f
+XCwenb  en_b  vss   cparasitic c=20f
+XCwfsw  fsw   vss   cparasitic c=20f
 XCwouti outi  vss   cparasitic c=40f
 XCwpad  pad   vss   cparasitic c=150f
 XCwin0  in0   vss   cparasitic c=30f

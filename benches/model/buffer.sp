@@ -25,7 +25,8 @@ Vfsw     fsw_s  0      0
 Ren      en_s   en     1k
 Renb     enb_s  en_b   1k
 Rfsw     fsw_s  fsw    1k
-Xbias    vddh 0 ibuf ivmid rt_bias
+* No vmid here: the keeper reference runs from vddh
+Xbias    vddh 0 ibuf ivmid vddh vkeep rt_bias
 Rvmid    vddh   ivmid  100k
 Xbuf     vddh 0 bus inn outi en en_b ibuf rt_buffer
 Xpad     vddh 0 outi pad bus fsw rt_pad

@@ -15,7 +15,7 @@ rein-tap model fit: selected and deselected channel
 
 Vdd      vddh   0      {vdd}
 Vl       vddl   0      {vddl}
-Xbias    vddh 0 ibuf ivmid rt_bias
+Xbias    vddh 0 ibuf ivmid vmid vkeep rt_bias
 Xvmid    vddh 0 vmid vmref ivmid rt_vmid
 * rt_bias's buffer output is mirrored in the buffer, so a diode stands in here
 Xpd      ibuf ibuf vddh vddh sg13_hv_pmos w=4u l=2u
@@ -32,14 +32,14 @@ Vsin     ins    0      pwl(0 0.101 200n 0.101 550n 0.801 750n 0.801 850n 1.001 1
 +                          1300n 1.501 1500n 1.501 2200n 0.101)
 Vsbus    buss   0      pwl(0 0.099 200n 0.099 550n 0.799 750n 0.799 850n 0.999 1050n 0.999
 +                          1300n 1.499 1500n 1.499 2200n 0.099)
-Xsel     ins    buss   vmid vmref on  vddh vddl 0 rt_channel
+Xsel     ins    buss   vmid vmref vkeep on  vddh vddl 0 rt_channel
 
 * The same channel held at 0.1, 0.8, 1.0 and 1.5 V with a 10 mV, 20 MHz sine on
 * both ends, for the loss of its gate capacitance through the gate drive
 Vwave    wave   0      sin(0 10m 20meg)
 Vwin     inw    wave   pwl(0 0.1 200n 0.1 250n 0.8 450n 0.8 500n 1.0 700n 1.0 750n 1.5 950n 1.5)
 Vwbus    busw   inw    0
-Xwave    inw    busw   vmid vmref on  vddh vddl 0 rt_channel
+Xwave    inw    busw   vmid vmref vkeep on  vddh vddl 0 rt_channel
 
 * ------------------------------------------------------------------------------
 * Deselected channel
@@ -51,7 +51,7 @@ Xwave    inw    busw   vmid vmref on  vddh vddl 0 rt_channel
 Vdin     ind    0      pwl(0 5.5 50n 5.5 55n 0.1 2400n 0.1 2405n 5.5)
 Vdbus    busd   0      pwl(0 0.8 190n 0.8 200n 0.1 550n 0.8 750n 0.8 850n 1.0 1050n 1.0
 +                          1300n 1.5 1500n 1.5 2200n 0.1 2250n 0.8)
-Xdesel   ind    busd   vmid vmref off vddh vddl 0 rt_channel
+Xdesel   ind    busd   vmid vmref vkeep off vddh vddl 0 rt_channel
 
 .control
 set num_threads=1
