@@ -26,7 +26,10 @@ module rt_seq (
     // Request register
     // ------------------------------------------------------------------------
 
-    // Incoming state, channel masked in idle
+    // Incoming state. The channel number is taken as it stands, also in idle,
+    // where it selects nothing: masked by obs_en, leaving observe would change
+    // the mode and channel compares at once, and two falling inputs of one gate
+    // stack kick its inner node below vss (thin-oxide stress at -40 C).
     mode_t      next_mode;
     logic [1:0] next_sel;
 
@@ -38,7 +41,7 @@ module rt_seq (
         else
             next_mode = OBSERVE;
 
-        next_sel = obs_en ? sel : 2'd0;
+        next_sel = sel;
     end
 
     mode_t      request_mode;

@@ -45,8 +45,14 @@ read_slang rtl/rt_seq.sv
 hierarchy -check -top rt_seq
 synth -top rt_seq -flatten
 
+# No cell with three or four devices in series: at -40 C and vddl 1.32 V an
+# inner node of such a stack, kicked below vss when two of its inputs fall
+# together, left 1.68 V across the top device. Two-high stacks keep it under 1.65 V.
 dfflibmap -liberty $liberty
-abc -liberty $liberty
+abc -liberty $liberty \
+    -dont_use 'sg13g2_nand3*' -dont_use 'sg13g2_nand4*' -dont_use 'sg13g2_nor3*' -dont_use 'sg13g2_nor4*' \
+    -dont_use 'sg13g2_and3*' -dont_use 'sg13g2_and4*' -dont_use 'sg13g2_or3*' -dont_use 'sg13g2_or4*' \
+    -dont_use 'sg13g2_a221oi*' -dont_use 'sg13g2_mux4*'
 opt_clean
 
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
