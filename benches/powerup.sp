@@ -48,6 +48,10 @@ Rforce  fv    pad   50
 
 * KLU solves the matrix: the same figures in about two thirds of the CPU time (ss_cold)
 .option klu
+* A 1 TOhm shunt on every node: without it three of five mismatch samples of the slow
+* ramp stopped with a timestep too small on node ch2 near 0.29 ms (ss_cold), as the
+* datasheet's run below the supply range had
+.option rshunt=1e12
 
 Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 

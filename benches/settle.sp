@@ -59,6 +59,13 @@ meas tran high find v(in1) at=1.37u
 meas tran low find v(in0) at=1.97u
 let outside = max(max(top - high, low - bottom), 0)*1000
 echo "excursion_mv = $&outside"
+* The newly selected input is kicked by the bus and the channel's gate charge
+let kick1 = abs(v(in1) - 1.4)
+let kick0 = abs(v(in0) - 0.2)
+meas tran kick_in1 max kick1 from=0.778u to=1.378u
+meas tran kick_in0 max kick0 from=1.378u to=1.978u
+let input_kick = max(kick_in1, kick_in0)*1000
+echo "input_kick_mv = $&input_kick"
 meas tran bus_low min v(xdut.xcore.bus) from=0.778u to=1.978u
 meas tran bus_high max v(xdut.xcore.bus) from=0.778u to=1.978u
 write settle.raw
