@@ -48,10 +48,6 @@ Rforce  fv    pad   50
 
 * KLU solves the matrix: the same figures in about two thirds of the CPU time (ss_cold)
 .option klu
-* A 1 TOhm shunt on every node: without it three of five mismatch samples of the slow
-* ramp stopped with a timestep too small on node ch2 near 0.29 ms (ss_cold), as the
-* datasheet's run below the supply range had
-.option rshunt=1e12
 
 Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
@@ -84,7 +80,9 @@ alterparam tramp=1m
 reset
 let slow_end = 1e-3*vddh_end/3 + 50e-6
 set slow_stop = "$&slow_end"
-tran 1u $slow_stop uic
+* Steps of at most 0.5 us: with free steps three of five mismatch samples at ss_cold
+* stopped with a timestep too small on node ch2 near 0.29 ms, with or without KLU
+tran 1u $slow_stop 0 0.5u uic
 let inflow = max(max(i(Vs0), i(Vs1)), max(i(Vs2), i(Vs3)))
 let outflow = max(max(-i(Vs0), -i(Vs1)), max(-i(Vs2), -i(Vs3)))
 let inter = -max(-inflow, -outflow)

@@ -103,6 +103,46 @@ def mean_level(t, v, start, end):
     return _mean(tw, vw)
 
 
+def _crossing(t, v, index, level):
+    """Time at which v crosses level between samples index and index + 1."""
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def slew_rate(t, v, start, end, low=0.2, high=0.8):
+    """Slope of a step between the low and high fractions of its swing, in V/s.
+
+    The swing runs from the value at start to the settled value at the window's
+    end (the mean of its last 5 %). The high crossing is the first one after
+    start, and the low crossing the last one before it, so that a dip or a
+    delay before the step does not count. The result is positive for a rising
+    and for a falling step.
+    """
+    result = settling_time(t, v, start, end, tol=np.inf)
+    t = np.asarray(t, dtype=np.float64)
+    v = np.asarray(v, dtype=np.float64)
+    swing = result.final - result.initial
+    if abs(swing) < 1e-6:
+        raise SettleError(f"no step in the window {start:g} to {end:g} s")
+    if not 0 < low < high < 1:
+        raise SettleError("fractions must satisfy 0 < low < high < 1")
+    sign = np.sign(swing)
+    rising = sign * (v - result.initial)
+    inside = np.flatnonzero((t >= start) & (t <= end))
+    above = inside[rising[inside] >= high * abs(swing)]
+    if above.size == 0 or above[0] == 0:
+        raise SettleError(f"the step never reaches {high:.0%} of its swing")
+    top = above[0] - 1
+    below = np.flatnonzero(rising[:top + 1] <= low * abs(swing))
+    below = below[below >= inside[0] - 1]
+    if below.size == 0:
+        raise SettleError(f"the step does not start below {low:.0%} of its swing")
+    bottom = below[-1]
+    t_high = _crossing(t, rising, top, high * abs(swing))
+    t_low = _crossing(t, rising, bottom, low * abs(swing))
+    return (high - low) * abs(swing) / (t_high - t_low)
+
+
 def worst_settling(t, v, windows, tol=2e-3, span=None, target=None):
     results = [settling_time(t, v, start, end, tol, span, target) for start, end in windows]
     if not results:
@@ -144,6 +184,9 @@ def main(argv=None):
     parser.add_argument("--level", type=_window, default=None, metavar="T0:T1",
                         help="settle to the mean over this time instead of each window's end")
     parser.add_argument("--name", default="settle_ns", help="figure printed")
+    parser.add_argument("--slew", action="store_true",
+                        help="also print the lowest 20 to 80 %% slew rate of the rising and "
+                             "of the falling windows, in V/us")
     args = parser.parse_args(argv)
 
     try:
@@ -156,6 +199,13 @@ def main(argv=None):
         target = None if args.level is None else mean_level(t, vectors[name], *args.level)
         worst, results = worst_settling(t, vectors[name], args.window, args.tol, args.span,
                                         target)
+        slews = {}
+        if args.slew:
+            for start, end in args.window:
+                step = settling_time(t, vectors[name], start, end, tol=np.inf)
+                edge = "rise" if step.final > step.initial else "fall"
+                rate = slew_rate(t, vectors[name], start, end) * 1e-6
+                slews[edge] = min(rate, slews.get(edge, np.inf))
     except (MeasureError, OSError) as error:
         print(f"settle: error: {error}", file=sys.stderr)
         return 1
@@ -165,6 +215,8 @@ def main(argv=None):
               f"{result.initial:.6g} V to {result.final:.6g} V, "
               f"settled after {result.time * 1e9:.4g} ns")
     print(f"{args.name} = {worst.time * 1e9:.6g}")
+    for edge, rate in sorted(slews.items()):
+        print(f"slew_{edge}_v_us = {rate:.6g}")
     return 0
 
 

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.raw import write_raw  # noqa: E402
-from measure.settle import SettleError, main, mean_level, settling_time, worst_settling  # noqa: E402
+from measure.settle import (SettleError, main, mean_level, settling_time, slew_rate,  # noqa: E402
+                            worst_settling)
 
 TOL = 2e-3
 T = np.arange(0, 1.2e-6 + 1e-13, 0.1e-9)
@@ -177,3 +178,61 @@ def test_bad_return_options(tmp_path, capsys, options):
     write_raw(path, T, {"v(pad)": dip(T, 300e-9, 0.8, 0.3, 20e-9, 0.8)})
     assert main(["--raw", str(path), "--vector", "pad", "--window", "300n:1100n"] + options) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+# Slew rate
+# ------------------------------------------------------------------------------
+
+def ramp(t, start, low, high, rate, dip_depth=0.0):
+    """low until start, an optional dip of dip_depth for 20 ns, then a ramp at rate to high."""
+    begin = start + (20e-9 if dip_depth else 0.0)
+    sign = np.sign(high - low)
+    v = np.clip(low + sign * rate * (t - begin), min(low, high), max(low, high))
+    v = np.where(t < begin, low, v)
+    return np.where((t >= start) & (t < begin), low - sign * dip_depth, v)
+
+
+@pytest.mark.parametrize("low, high, rate", [(0.2, 1.4, 20e6), (1.4, 0.2, 40e6)])
+def test_slew_of_a_ramp(low, high, rate):
+    v = ramp(T, 100e-9, low, high, rate)
+    assert slew_rate(T, v, 100e-9, 900e-9) == pytest.approx(rate, rel=0.01)
+
+
+def test_slew_ignores_a_dip_before_the_step():
+    v = ramp(T, 100e-9, 0.2, 1.4, 25e6, dip_depth=0.2)
+    assert slew_rate(T, v, 100e-9, 900e-9) == pytest.approx(25e6, rel=0.01)
+
+
+def test_slew_of_an_exponential_step():
+    # 20 to 80 % of a single pole takes tau ln 4, so 0.6 of the swing over that time
+    tau = 20e-9
+    v = step(T, 100e-9, 0.2, 1.4, tau)
+    assert slew_rate(T, v, 100e-9, 900e-9) == pytest.approx(0.6 * 1.2 / (tau * np.log(4)), rel=0.01)
+
+
+@pytest.mark.parametrize("waveform, start, end", [
+    (np.full(T.shape, 0.8), 100e-9, 900e-9),
+    (ramp(T, 100e-9, 0.2, 1.4, 20e6), 100e-9, 100.5e-9),
+    (np.where(T > 500e-9, np.nan, 0.2), 100e-9, 900e-9),
+])
+def test_slew_bad_input(waveform, start, end):
+    with pytest.raises(SettleError):
+        slew_rate(T, waveform, start, end)
+
+
+@pytest.mark.parametrize("first, second", [(20e6, 30e6), (30e6, 20e6)])
+def test_slew_command_line(tmp_path, capsys, first, second):
+    # Two rising windows and one falling: the lowest rising rate and the falling rate
+    up = ramp(T, 100e-9, 0.2, 1.4, first)
+    down = ramp(T, 450e-9, 1.4, 0.2, 50e6)
+    again = ramp(T, 800e-9, 0.2, 1.4, second)
+    v = np.where(T < 450e-9, up, np.where(T < 800e-9, down, again))
+    path = tmp_path / "settle.raw"
+    write_raw(path, T, {"v(pad)": v})
+    code = main(["--raw", str(path), "--vector", "pad", "--window", "100n:440n",
+                 "--window", "450n:790n", "--window", "800n:1190n", "--slew"])
+    assert code == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(figures["slew_rise_v_us"]) == pytest.approx(20.0, rel=0.01)
+    assert float(figures["slew_fall_v_us"]) == pytest.approx(50.0, rel=0.01)
