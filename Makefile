@@ -18,7 +18,7 @@ LAYOUT_TMP  = build/layout/tmp
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth flow sim stress mc crossed logic model layout drc lvs extract png datasheet test signoff clean
+.PHONY: all synth flow sim stress mc crossed logic model layout drc lvs extract png datasheet rows test signoff clean
 
 all: synth
 
@@ -77,8 +77,10 @@ drc: layout
 	    --mp=1 --density_thr=1 --no_density || exit 1; \
 	done
 
+# rt_ls has no configuration of its own: signoff extract matches it first
 lvs: layout
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml --only lvs || exit 1; done
+	signoff extract signoff/reintap.toml rt_ls -D ls_reduced=
 
 # The benches simulate the extraction with its parallel fingers merged, which
 # gives the same figures in a fraction of the time
@@ -99,6 +101,10 @@ png: layout
 # ------------------------------------------------------------------------------
 datasheet: synth extract
 	$(PYTHON) scripts/datasheet.py
+
+# Row tables of the datasheet from the last signoff run of each configuration
+rows:
+	$(PYTHON) scripts/sheet_rows.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,6 +3,9 @@
 .include spice/rt_core.sp
 .include spice/rt_leaves.sp
 .param vin=0.8
+* KLU solves the matrix: the same bandwidth to every printed digit in a quarter
+* of the CPU time (ss_cold)
+.option klu
 
 * ------------------------------------------------------------------------------
 * Supplies and enables

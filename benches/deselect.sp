@@ -2,6 +2,10 @@
 
 .include spice/rt_core.sp
 
+* KLU solves the matrix: the same figure to every printed digit in four fifths of the
+* CPU time (ss_cold)
+.option klu
+
 * Supplies ramp from zero and the run starts from zero (uic), because a plain
 * operating point of the whole core does not converge reliably
 Vdd     vddh  0     pwl(0 0 100n {vdd})

@@ -3,6 +3,10 @@
 .include spice/rt_core.sp
 .include spice/rt_leaves.sp
 
+* KLU solves the matrix: the same figure to every printed digit in nine tenths of the
+* CPU time (ss_cold)
+.option klu
+
 * ------------------------------------------------------------------------------
 * Supplies and enables
 * ------------------------------------------------------------------------------

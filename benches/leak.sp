@@ -5,6 +5,10 @@
 .include spice/rt_bias.sp
 .param vbus=0.8
 
+* KLU solves the matrix: the same figure to every printed digit in half of the
+* CPU time (ss_cold)
+.option klu
+
 Vdd     vddh  0     {vdd}
 Vl      vddl  0     {vddl}
 Ron     on    0     1k

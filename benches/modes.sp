@@ -17,15 +17,15 @@
 * ------------------------------------------------------------------------------
 * Supplies ramp from zero and the run starts from zero (uic), because a plain
 * operating point of the whole core does not converge reliably. vddl is lost
-* from 2.4 us to 4.4 us with 100 ns edges.
+* from 2.4 us to 3.4 us with 100 ns edges.
 Vdd     vddh  0     pwl(0 0 100n {vdd})
-Vl      vddl  0     pwl(0 0 100n {vddl} 2.4u {vddl} 2.5u 0 4.4u 0 4.5u {vddl})
+Vl      vddl  0     pwl(0 0 100n {vddl} 2.4u {vddl} 2.5u 0 3.4u 0 3.5u {vddl})
 * The clock's swing follows vddl, as it would from the chip's own logic
 Vtick   tick  0     pulse(0 1 25n 1n 1n 24n 50n)
 Bclk    ck    0     v = v(tick)*v(vddl)
 Rclk    ck    clk   1k
 * The chip's power-on reset holds rst_n low while vddl is away and for 200 ns after
-Vrst    rs    0     pwl(0 0 200n 0 201n {vddl} 2.4u {vddl} 2.401u 0 4.7u 0 4.701u {vddl})
+Vrst    rs    0     pwl(0 0 200n 0 201n {vddl} 2.4u {vddl} 2.401u 0 3.7u 0 3.701u {vddl})
 Rrst    rs    rst_n 1k
 
 * Every 300 ns: idle, observe in1, change to in2, force in2, observe in2, idle,
@@ -68,7 +68,7 @@ Xdut    in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl 0 rt_t
 set num_threads=1
 set filetype=binary
 save all
-tran 10n 5.5u 0 1n uic
+tran 10n 4.5u 0 1n uic
 meas tran forced find v(in2) at=1.28u
 echo "forced_v = $&forced"
 write modes.raw

@@ -29,13 +29,16 @@ Features:
 - VDDH 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, -40 to 125 C
 
 Every figure in this datasheet names the run that made it and whether it comes from the
-extracted layout, the schematic or the Verilog-A model. *Extracted* means that rt_buffer
-and rt_channel (with its level shifter) were simulated from their drawn layouts,
-extracted with capacitance only, while rt_bias, rt_vmid, rt_pad, the core's own level
-shifters and the sequencer's standard cells were schematics with junction areas and
+extracted layout, the schematic or the Verilog-A model. *Extracted* means that every leaf
+(rt_channel with its rt_ls, the core's two rt_ls, rt_vmid, rt_bias, rt_buffer and rt_pad)
+was simulated from its drawn layout, extracted with capacitance only and its parallel
+fingers merged, while the core's wiring between the leaves (not yet drawn) carries
+estimated loads and the sequencer's standard cells are their transistor netlists with
 estimated wire loads. Unless stated otherwise the figures come from the ``signoff run``
 of ``signoff/reintap.toml`` that ``.ci/run`` made on a clean clone on 2026-12-20 (the
-*CI run*).
+*CI run*), at the five corners of section 5. A bound in section 1 is the worst of the CI
+run and of the crossed corners of the design review, section "Crossed corners", and names
+both.
 
 2. Block diagram
 ================
@@ -67,25 +70,26 @@ The blocks are listed in the following table.
      - Function
      - View
    * - rt_channel
-     - stacked switch M1 and M2, keeper and assist on the middle node, G1 and G2 drivers
-       through cascodes at vmref, one rt_ls
-     - drawn (5,406 um²) and extracted
+     - stacked switch M1 and M2, keeper (a mirror of rt_bias's keeper reference) and
+       assist on the middle node, G1 and G2 drivers through cascodes at vmref, one rt_ls
+     - drawn (5,485 um², rt_ls included) and extracted
    * - rt_buffer
      - PMOS-input two-stage Miller amplifier wired as a follower, 2.5 pF Miller capacitor
        with nulling resistor, high-impedance output while disabled
      - drawn (27,752 um²) and extracted
    * - rt_pad
      - 100 Ohm series rppd, NMOS force switch, gate-grounded NMOS clamps at pad and outi
-     - schematic
+     - drawn (1,127 um²) and extracted
    * - rt_vmid
-     - rppd ladder with replica diode, PMOS follower, 29 pF MIM decoupling
-     - schematic
+     - rppd ladder in interleaved units with replica diode, PMOS follower, 29 pF MIM
+       decoupling
+     - drawn (25,633 um²) and extracted
    * - rt_bias
-     - rppd-referenced bias currents
-     - schematic
+     - rppd-referenced bias currents, and the keepers' reference (2 uA from vmid)
+     - drawn (1,275 um²) and extracted
    * - rt_ls
      - latch level shifter held off while vddl is absent
-     - schematic (drawn inside rt_channel)
+     - drawn once (3,078 um²), placed in each channel; extracted for the core's two
    * - rt_seq
      - break-before-make sequencer in sg13g2_stdcell
      - synthesised; placed and routed by the kit's OpenROAD flow
@@ -244,7 +248,7 @@ at most, powerup_current).
 5. Operating conditions
 =======================
 
-The four corners at which every figure of section 6 is given are listed below. Passives
+The five corners at which every figure of section 6 is given are listed below. Passives
 (resistors, capacitors) take their worst-case model at the slow corners and their
 best-case model at the fast one.
 
@@ -280,6 +284,12 @@ best-case model at the fast one.
      - 3.6 V
      - 1.32 V
      - 125 C
+     - bcs
+   * - ff_cold
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - -40 C
      - bcs
 
 The tester loads the pad with 30 pF and 100 kOhm, and each input is driven from 1 kOhm.
@@ -712,11 +722,12 @@ at the buck's edges, where the coupled charge of the deselected channel reaches 
 8. Layout
 =========
 
-rt_buffer and rt_channel are drawn by one klayout.db script each with the kit's
-PCells, pass the kit's KLayout DRC deck with no error, and match their schematics in LVS
-(CI run, ``signoff/rt_buffer.toml`` and ``signoff/rt_channel.toml``). The buffer's input
-pair is a common-centroid quad with dummies. The plots below show both layouts, drawn by
-``make png``.
+Every leaf is drawn by one klayout.db script with the kit's PCells and the drawing helpers
+that the scripts share (``layout/drawing.py``). Each passes the kit's KLayout DRC deck
+with no error and matches its schematic in LVS (CI run, the block's own configuration;
+rt_ls in its extraction through ``signoff/reintap.toml``). The core that places them is
+not drawn yet, so its wiring is still estimated. The blocks' sizes are listed below
+(``make layout``, bounding boxes of the GDS).
 
 .. list-table::
    :header-rows: 1
@@ -724,19 +735,48 @@ pair is a common-centroid quad with dummies. The plots below show both layouts, 
    * - Block
      - Size
      - Area
+     - Matching
    * - rt_buffer
      - 200.8 x 138.2 um
      - 27,752 um²
-   * - rt_channel with its level shifter
-     - 85.0 x 63.6 um
-     - 5,406 um²
+     - input pair ABBA over BAAB with dummies, mirror and cascodes in step
+   * - rt_channel with its rt_ls
+     - 86.6 x 63.3 um
+     - 5,485 um²
+     - M1 and M2 in one row with mid between them
+   * - rt_ls
+     - 48.6 x 63.3 um
+     - 3,078 um²
+     - latch halves drawn once and mirrored, alike on both sides
+   * - rt_vmid
+     - 142.7 x 179.6 um
+     - 25,633 um²
+     - ladder in 60 interleaved 7.5 um units with a dummy at each end, follower and
+       replica side by side; the MIM array is 83 % of the area
+   * - rt_bias
+     - 30.6 x 41.6 um
+     - 1,275 um²
+     - reference and sinks side by side at one orientation, XM2 split around XM1,
+       resistor in 20 series units between dummies
+   * - rt_pad
+     - 72.7 x 15.5 um
+     - 1,127 um²
+     - clamps at the pad edge, series resistor between them, force switch at the bus end
 
 .. image:: rt_buffer_layout.png
 
 .. image:: rt_channel_layout.png
 
-The other blocks are not drawn. The sequencer is placed and routed by the kit's stock
-OpenROAD flow as a separate macro (section 6.3).
+.. image:: rt_ls_layout.png
+
+.. image:: rt_vmid_layout.png
+
+.. image:: rt_bias_layout.png
+
+.. image:: rt_pad_layout.png
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow as a separate macro
+(section 6.3).
 
 9. Limitations
 ==============

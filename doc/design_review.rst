@@ -10,8 +10,9 @@ specification and the plan. Each finding R1 to R10 was worked out by hand from t
 model files and the process specification, and the plan was changed as stated. A second
 set of cases (C1 and C2) was raised later against the same plan. The first complete
 schematic was then reviewed by reading its netlists and simulating it bench by bench
-(L1 to L7). No limit was eased. The table below gives each case, its severity, the fix
-and the bench or run that covers it. Row names in the last column are rows of
+(L1 to L7), and the signed-off IP by reading it and by simulating corners and operating
+points that the sign-off corners did not reach (S1 to S9). No limit was eased. The table
+below gives each case, its severity, the fix and the bench or run that covers it. Row names in the last column are rows of
 ``signoff/reintap.toml`` unless another configuration is named.
 
 .. list-table::
@@ -167,6 +168,82 @@ and the bench or run that covers it. Row names in the last column are rows of
        NMOS alone whose gate does not load vmref.
      - leak bench (bus_leakage_stretch), ac bench (ac.dc_gain_db), dcerr bench
        (dcerr.drift_mv), mode bench (mode_stress)
+   * - S1
+     - A deselected input draws 1.23 uA at tt, -40 C and 3.6 V, and 1.36 uA at ff_cold,
+       against the own 1 uA row, because the keeper's current follows its own Vsg.
+     - serious
+     - Each channel's keeper is a 1/4 um PMOS that mirrors a diode in rt_bias, fed 2 uA
+       from vmid at a quarter of its current, in series with a 1/0.5 um PMOS that g2
+       switches off while the channel is selected. Schematic runs of the deselect
+       bench read 0.37 to 0.59 uA at the five corners and 0.52 uA at tt, -40 C, 3.6 V.
+     - deselect bench at the five corners (deselect_current) and at tt, -40 C and
+       3.6 V (deselect_current_cold); offstate bench at the five corners
+       (offstate_stress, and offstate.mid_droop_mv printed)
+   * - S2
+     - The top NMOS of the sequencer's nand4 and nand3 sees 1.679 V at ss, -40 C and
+       vddl 1.32 V against 1.65 V.
+     - serious
+     - Two compare outputs (xnor2) fell together when obs_en fell, because the request
+       masked the channel number with obs_en, and left the stack's inner node 0.36 V
+       below vss. The channel number is now compared unmasked, and synthesis maps to
+       no cell with three or four devices in series (section 3).
+     - settle and mode benches at the five corners (switching_thin_oxide_stress,
+       mode_thin_oxide_stress) and at ss_cold with vddl 1.32 V
+       (switching_thin_oxide_stress_cold, mode_thin_oxide_stress_cold)
+   * - S3
+     - The off-state disturbance is some 5 fF of input-to-bus coupling from failing,
+       and none of the core's wiring is drawn.
+     - serious
+     - Not mended here: the core is drawn, with a bus shielded by vss, in the next
+       piece of work. Every leaf is now drawn and simulated extracted.
+     - offstate_disturb on the extracted core (``signoff/rt_core.toml``), pending
+       until the core is drawn; its schematic figure is printed meanwhile
+   * - S4
+     - Datasheet bounds come from four corners but read as limits over the whole
+       range, and the thick oxide's 3.3 V rating is not stated.
+     - moderate
+     - Every bound in the datasheet names its corners and run and takes the worse of
+       the sign-off and crossed figures, and the oxide rating and its excess are
+       stated (datasheet, sections 1 and 4).
+     - datasheet section 6 tables, generated from the CI run by
+       ``scripts/sheet_rows.py``, and the crossed-corner table of section 2
+   * - S5
+     - A select kicks the newly observed input, which no row or figure gives.
+     - minor
+     - The settle bench prints the selected input's largest excursion from its
+       source level at each select, and the datasheet gives it.
+     - settle bench (settle.input_kick_mv)
+   * - S6
+     - The README says the schematic blocks carry estimated wire loads, while rt_ls,
+       rt_vmid, rt_bias and rt_pad have none and vmref, en, en_b and fsw none at the
+       core.
+     - minor
+     - Every leaf, rt_ls included, is drawn and simulated extracted. rt_core carries
+       estimated loads on vmref, vkeep, en, en_b and fsw besides bus, vmid, outi, pad
+       and the inputs, until the core is drawn.
+     - every bench of ``signoff/reintap.toml`` (each run's cells.spice lists the
+       leaves as extracted)
+   * - S7
+     - The datasheet says that VDDH ramps faster than 1 us were not simulated, while
+       the vddl-loss run ramps VDDH in 10 ns and judges its stress only from 1.5 us.
+     - minor
+     - The datasheet now says what is run. Judged from the moment VDDH reaches 3.0 V,
+       that 10 ns ramp (VDDL present) puts 3.73 to 3.87 V on M1 of a 5.5 V input, so
+       VDDH must rise no faster than 3 V/us, the fastest ramp judged by a row.
+     - powerup bench (powerup_stress, 1 us and 1 ms ramps); schematic runs of the
+       powerup bench judged from 10 ns (section 3)
+   * - S8
+     - No slew rate or full-power bandwidth is given.
+     - minor
+     - The settle bench prints the pad's 20 to 80 % slew rate of both changes, and the
+       datasheet gives the slew rate and the full-power bandwidth it implies.
+     - settle bench (settle.slew_rise_v_us, settle.slew_fall_v_us)
+   * - S9
+     - loop.sp says that outi drives only inn's gate, while it also drives rt_pad.
+     - minor
+     - The comment now says that outi also drives rt_pad on the source's
+       low-impedance side.
+     - loop bench (phase_margin)
 
 2. Crossed corners
 ==================
@@ -548,6 +625,73 @@ run of a deselected 5.5 V input under a 1 ms VDDH ramp stopped at ss_cold with
 "timestep too small" on ch0 at 0.37 ms, with the same options as the powerup bench's slow
 ramp, which runs to the end; a 1 TOhm shunt on every node (rshunt) ran it to the end, as
 it does in the datasheet's settling deck.
+
+**Keeper current when cold (S1).** The deselect bench at ff_cold read 1.358 uA, and
+1.229 uA at tt, -40 C and 3.6 V, against 1 uA: the 0.3/8 um keeper's current is set by
+its own Vsg, which is vmid, and rises when cold and with vddh. The keeper is now a mirror
+from vmid of a diode in rt_bias that a 2 uA sink feeds, at a quarter of its current,
+switched by g2 through a cascode. Schematic runs of the same bench read 0.37 (ss_cold) to
+0.59 uA (ff_cold), and 0.52 uA at tt, -40 C and 3.6 V. The channel-alone offstate bench
+at ff_cold and 3.6 V (extracted channel) puts mid within 1 uV of vmid on the square's
+high plateaus and 3.055 V on its worst device.
+
+**Sequencer stacks kicked below vss (S2).** The mode bench at ss, -40 C, vddh 3.6 V and
+vddl 1.32 V read 1.679 V on the top NMOS of the sequencer's nand4 (x16) and nand3 (x13),
+drain to source, 1 ns after obs_en fell. A run of the sequencer alone with the mode
+bench's requests and 100 fF on each output gave the same 1.679 V and showed the cause:
+leaving observe changed the mode compare and the channel compare at once, because the
+request masked the channel number with obs_en, so two xnor2 outputs fell together into
+the stack in about 80 ps. With both devices turning off, the inner node kept their
+channel charge and sat 0.36 V below vss, below any junction's turn-on at -40 C, while the
+output rose to vddl. A nand2 and a nand4 alone, both inputs falling together at ss,
+-40 C and 1.32 V, put their inner node at -0.46, -0.38, -0.32, -0.27 and -0.24 V for
+falls of 30 ps, 100 ps, 300 ps, 1 ns and 3 ns, so gentler edges help but cells of the
+library cannot give them. The first attempt, a mapping without three- and four-high
+stacks alone, moved the worst case to a nor2's PMOS stack whose two inputs rose
+together (1.699 V, same run). The channel number is now compared unmasked (it selects
+nothing in idle, so the outputs are unchanged, and the sequencer's testbench passes),
+and synthesis maps to no cell with three or four devices in series. The sequencer alone
+then reads 1.625 V at ss_cold with vddl 1.32 V (a nand2 whose two compare inputs fall
+together when sel0 and sel1 change at once) and 1.599 V before the change at ff_cold;
+the rows at every corner and at ss_cold with vddl 1.32 V hold it (section 1).
+
+**Leaves drawn.** The level shifter became a cell of its own, placed by the channel.
+With a 1 um gap between the channel's and the level shifter's well-tap rows, the two
+PCells' buried layers were 0.52 um apart (NBL.b); the channel's row now stops 0.3 um
+short and a Metal1 bridge joins them. The first keeper order ran mid's column 0.65 um
+beside vmid's for 23 um and took their coupling from 0.96 to 3.9 fF; XPkeep now sits
+between them (1.0 fF). In rt_bias a 0.39 um via pad on a 0.3 um dummy bus left a
+Metal2 notch (M2.b). In rt_vmid the ladder's segments at a 0.9 um pitch left 0.04 um
+slivers of their heads' pSD and EXTBlock (pSD.b, EXTB.b), so one box of each covers the
+array; the ntap1 PCells draw a buried layer 0.24 um around themselves, which broke the
+3.2 um spacing between the vmid and vmref wells (NBL.c, NBL.d) until the follower moved
+1.2 um. In rt_pad the via pads on the series resistor's pad-side head stuck out of the
+Metal2 band (M2.b, 38 errors), and LVS refused a port with no shape (vddh, which no pad
+device uses), so it has a labelled Metal2 piece. The ladder and the bias resistor are
+drawn and listed as series units (60 of 7.5 um, 20 of 24 um), because each unit brings
+its own heads (about 140 Ohm) and the extraction simulates them; the ladder's ratio is
+0.55 with the heads included.
+
+**Power-up bench at ss_cold over mismatch.** With the keeper mirror and the listed
+resistor units, three of five mismatch samples at ss_cold stopped in the 1 ms ramp with
+a timestep too small on node ch2 near 0.29 ms, with or without KLU and with a 1 TOhm
+shunt. A largest step of 0.5 us runs all five (CI runs mismatch samples of this bench at
+tt only).
+
+**Fast VDDH ramp with VDDL present (S7).** The vddl-loss run ramps VDDH in 10 ns with
+VDDL already up. Judged from 10 ns, when VDDH reaches 3.0 V, its largest device voltage
+is M1's gate to drain in the channel whose input sits at 5.5 V: 3.73 V (ff_hot),
+3.85 V (ff_cold) and 3.87 V (ss_cold), in ``signoff sim`` runs of the powerup bench on
+the schematic. M1's gate comes from vmid through the slow G1 pull-down, which lags such a
+ramp. The 1 us and 1 ms ramps hold 3.6 V from that moment (powerup_stress), so the
+datasheet asks for a VDDH ramp of at most 3 V/us. The run's row keeps judging it from
+1.5 us, where it serves the loss of VDDL.
+
+**Channel-alone disturbance.** The channel's own offstate bench prints the bus's
+disturbance with the bus held through 1 kOhm (offstate_channel.bus_disturb_mv), which is
+not the pad figure of the offstate row: 3.63 mV on the schematic at ff_hot and 3.6 V
+before and after the keeper change, and 8.1 to 8.7 mV with the drawn channel. No row
+holds it; the pad figure on the core stays the one judged.
 
 4. Open points
 ==============

@@ -6,8 +6,15 @@
 .include build/seq/rt_seq.sp
 
 .subckt rt_top in0 in1 in2 in3 pad clk rst_n sel0 sel1 obs_en force_en vddh vddl vss
-Xseq    clk   rst_n sel0  sel1  obs_en force_en ch_on0 ch_on1 ch_on2 ch_on3 buf_en force_on
+Xseq    clk   rstf  sel0  sel1  obs_en force_en ch_on0 ch_on1 ch_on2 ch_on3 buf_en force_on
 + vddl  vss   rt_seq
+
+* Reset filter
+* A reset edge of 1 ns left the inner node of the four-high reset stack in each
+* flop 0.33 V below vss at ss, -40 C and vddl 1.32 V, and 1.655 V across its
+* upper device. Through this RC of about 7 ns the kick is some 30 mV smaller.
+XRrst   rst_n    rstf  vss   rppd w=0.5u l=38u                  ; 20 kOhm
+XCrst   rstf     vss   cap_cmim w=14u l=14u                      ; about 0.3 pF
 Xcore   in0   in1   in2   in3   pad   ch_on0 ch_on1 ch_on2 ch_on3 buf_en force_on
 + vddh  vddl  vss   rt_core
 

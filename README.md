@@ -122,10 +122,12 @@ and the test command, which `.ci/run` calls, is
 
     make test
 
-`make test` builds the sequencer netlist, both layouts and their extractions, runs the
+`make test` builds the sequencer netlist, every layout and its extraction, runs the
 tests of the project's Python (pytest), and then runs `signoff run`, whole, on
-`signoff/reintap.toml` (the whole IP), `signoff/rt_buffer.toml` (the drawn buffer) and
-`signoff/rt_channel.toml` (the drawn channel).
+`signoff/reintap.toml` (the whole IP) and on the configuration of each drawn block:
+`signoff/rt_buffer.toml`, `signoff/rt_channel.toml`, `signoff/rt_vmid.toml`,
+`signoff/rt_bias.toml`, `signoff/rt_pad.toml` and `signoff/rt_core.toml` (the core,
+whose layout is not drawn yet).
 
 The make targets are listed below.
 
@@ -136,16 +138,16 @@ The make targets are listed below.
 | `make sim CORNER=ss_hot TEMP=-40 BENCH=settle` | one bench at one corner (default: the function bench at tt) |
 | `make stress` | the off-state and force benches, with the stress figure of every device |
 | `make mc` | the DC-error bench over 30 mismatch samples at 0.1, 0.8 and 1.5 V |
-| `make layout` | runs `layout/rt_buffer.py` and `layout/rt_channel.py`, writing the GDS under `build/layout` |
+| `make layout` | runs the script of each drawn block in `layout/` (rt_buffer, rt_channel with its rt_ls, rt_ls alone, rt_vmid, rt_bias, rt_pad), writing the GDS under `build/layout` |
 | `make drc` | the PDK's KLayout DRC deck on each layout, one thread, failing on any error |
-| `make lvs` | LVS of each drawn block through `signoff` |
+| `make lvs` | LVS of each drawn block through `signoff` (rt_ls's in its extraction) |
 | `make extract` | capacitance extraction through `signoff extract`, then the parallel fingers merged into `build/reduced` |
-| `make png` | redraws `doc/rt_buffer_layout.png` and `doc/rt_channel_layout.png` |
+| `make png` | redraws `doc/<block>_layout.png` of each drawn block |
 | `make crossed` | each block's shortest bench at the crossed corners, outside CI (`build/crossed/summary.txt`) |
 | `make logic` | the sequencer's self-checking testbench and reset test in Icarus |
 | `make model` | fits the Verilog-A model at tt, runs it on a 220 us buck-ripple capture and 10 us of the same capture on the extracted core, and writes `doc/model_ripple.png`, about 3 CPU-minutes |
 | `make datasheet` | the datasheet's typical curves (`doc/datasheet_*.png` and `doc/datasheet_curves.txt`) from its own runs, about 20 CPU-minutes |
-| `make test` | the tests and the whole sign-off of all three configurations |
+| `make test` | the tests and the whole sign-off of all seven configurations |
 
 ## Layout of the repository
 
@@ -154,11 +156,11 @@ The make targets are listed below.
 | `spice/` | one hand-written subcircuit a block, and the levels rt_core and rt_top |
 | `model/` | the Verilog-A model of the test bus (OpenVAF) |
 | `flow/` | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
-| `layout/` | one klayout.db script a drawn block (rt_buffer, rt_channel with its level shifter) |
+| `layout/` | one klayout.db script a drawn block, and `drawing.py`, the drawing helpers that they share |
 | `rtl/` | the sequencer and its testbenches |
 | `benches/` | ngspice decks, one a bench; `benches/model/` holds the model bench's decks and `benches/datasheet/` the datasheet's |
 | `measure/` | settling-time, device-stress, model-fit and ripple measurement (Python) |
-| `scripts/` | synthesis, SPICE conversion of the sequencer, flow, logic bench, model bench and ripple capture, finger merge, layout pictures, crossed corners, datasheet curves |
+| `scripts/` | synthesis, SPICE conversion of the sequencer, flow, logic bench, model bench and ripple capture, finger merge, layout pictures, crossed corners, datasheet curves and row tables |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and scripts, test inputs, planted faults |
 | `doc/` | datasheet with its curves, design review with its notes on each design failure, layout pictures |
