@@ -132,8 +132,8 @@ below gives each case, its severity, the fix and the bench or run that covers it
      - No bench judges stress across mode changes.
      - serious
      - A mode bench on rt_top: idle, observe, channel change, force, observe, idle, then
-       vddl lost for 2 us and restored while observing, with deselected inputs at 5.5 V
-       and 0.1 V.
+       vddl lost for 1 us (2 us before the CI time was cut) and restored while
+       observing, with deselected inputs at 5.5 V and 0.1 V.
      - mode bench at vddh 3.0 and 3.6 V (mode_stress, mode_thin_oxide_stress), with the
        pad's return time printed (modes.return_ns)
    * - L4
@@ -248,7 +248,7 @@ below gives each case, its severity, the fix and the bench or run that covers it
 2. Crossed corners
 ==================
 
-The four sign-off corners pair slow transistors with a low supply and fast ones with a
+The five sign-off corners pair slow transistors with a low supply and fast ones with a
 high supply. Each block's shortest bench was also run once, outside CI, at the crossings
 that the specification's ranges allow: sf and fs transistors at -40 and 125 C, each at
 vddh 3.0 V with vddl 1.08 V and at vddh 3.6 V with vddl 1.32 V, and passives against
@@ -290,9 +290,13 @@ The first run (buffer extracted, channel schematic) missed observe_bandwidth at 
 corners: 7.4 MHz with ff transistors and wcs passives at -40 C, and 11.3 MHz with sf
 transistors at -40 C and 3.6 V. At 1.5 V the buffer had latched at its top rail through
 the force switch's PMOS (section 3). After the force switch became an NMOS alone, the
-second run, on the tree that CI signs off with the buffer and the channel extracted, met
-every binding and own row at all twelve crossings. The table below gives the range of
-each row over them.
+second run, with the buffer and the channel extracted, met every binding and own row at
+all twelve crossings.
+
+The third run (``make crossed`` on this tree, every leaf extracted, the core's wiring
+estimated; 2026-12-20) again met every binding and own row at all twelve crossings and
+missed only the bandwidth stretch row at the six crossings at 125 C (19.99 to
+22.68 MHz). The table below gives the range of each row over them.
 
 .. list-table::
    :header-rows: 1
@@ -302,29 +306,29 @@ each row over them.
      - Lowest
      - Highest
    * - observe_bandwidth (and bandwidth_at_0v1)
-     - 19.9 MHz (ff, wcs, 125 C)
-     - 30.3 MHz (ss, bcs, -40 C)
+     - 19.99 MHz (ff, wcs, 125 C)
+     - 30.41 MHz (ss, bcs, -40 C)
    * - phase_margin
-     - 63.4 deg (ss, bcs, 125 C)
-     - 67.4 deg (ff, wcs, 125 C)
+     - 63.07 deg (ss, bcs, 125 C)
+     - 67.12 deg (ff, wcs, 125 C)
    * - phase_margin_at_0v1
-     - 68.8 deg (ss, bcs, -40 C)
-     - 79.2 deg (ff, wcs, 125 C)
+     - 68.47 deg (ss, bcs, -40 C)
+     - 78.97 deg (ff, wcs, 125 C)
    * - mid_rail
-     - 2.015 V (sf, 125 C, 3.0 V)
+     - 2.008 V (sf, 125 C, 3.0 V)
      - 2.521 V (fs, -40 C, 3.6 V)
    * - offstate_stress
-     - 3.059 V (fs, -40 C, 3.6 V)
-     - 3.467 V (sf, 125 C, 3.0 V)
+     - 3.062 V (fs, -40 C, 3.6 V)
+     - 3.476 V (sf, 125 C, 3.0 V)
    * - offstate_disturb
-     - 1.80 mV (fs, 125 C, 3.0 V)
-     - 2.54 mV (sf, -40 C, 3.6 V)
+     - 1.78 mV (fs, 125 C, 3.0 V)
+     - 2.53 mV (sf, -40 C, 3.6 V)
    * - level_shift_delay
      - 2.8 ns (ff, wcs, -40 C)
-     - 8.5 ns (ss, bcs, -40 C)
+     - 8.4 ns (ss, bcs, -40 C)
    * - level_shift_stress
-     - 2.901 V (sf, 125 C, 3.0 V)
-     - 3.501 V (sf, -40 C, 3.6 V)
+     - 2.901 V (fs, 125 C, 3.0 V)
+     - 3.501 V (sf, 125 C, 3.6 V)
    * - force_ron
      - 132 Ohm (fs, -40 C, 3.6 V)
      - 245 Ohm (ss, bcs, 125 C)
@@ -332,8 +336,9 @@ each row over them.
      - 0.022 nA (ss, bcs)
      - 0.207 nA (ff, wcs)
 
-The bandwidth stretch row (25 MHz) is missed at the six crossings at 125 C, from 19.9 to
-22.6 MHz, as it is at the sign-off corners. Thin-oxide stress stays at or below 1.33 V.
+Thin-oxide stress stays at or below 1.332 V in these benches (level shifter, sf, -40 C,
+3.6 V). The crossed benches do not run the sequencer, so its thin-oxide rows are not
+among them.
 
 3. Failures met during design
 =============================

@@ -69,7 +69,7 @@ PRINTED = [
     ("settle", "input_kick_mv", max, "Largest excursion of the selected input at a select", "mV", 2),
     ("settle", "excursion_mv", max, "Pad overshoot outside the two input levels", "mV", 0),
     ("offstate", "mid_droop_mv", max, "mid of the switching channel away from vmid, high plateaus", "mV", 3),
-    ("modes", "return_ns", max, "Pad return after VDDL is lost for 2 us while observing", "ns", 0),
+    ("modes", "return_ns", max, "Pad return after VDDL is lost for 1 us while observing", "ns", 0),
 ]
 
 

@@ -6,8 +6,10 @@ rein-tap model fit: selected and deselected channel
 .include @header@
 .include @netlist@
 
-* KLU gives the same waveforms as the default solver, at ss_cold in half the time
-.option klu
+* No KLU: with the drawn rt_bias extracted, its transient operating point stopped at
+* the first time point at ss_cold (timestep too small on a node of the reference
+* resistor's chain), and ran with the default solver or with the block's wiring
+* capacitors left out
 
 * ------------------------------------------------------------------------------
 * Supplies, bias and mid-rail
