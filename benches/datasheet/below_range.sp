@@ -35,9 +35,6 @@ Rload   pad   0     100k
 
 .csparam vddh_end={vdd}
 .option klu
-* A 1 TOhm shunt on every node, because without it the run stopped at ss_cold
-* with a timestep too small on ch0 at 0.37 ms
-.option rshunt=1e12
 Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
 .control
@@ -46,7 +43,9 @@ set filetype=binary
 save all
 let ramp_end = 1e-3*vddh_end/3 + 20e-6
 set ramp_stop = "$&ramp_end"
-tran 1u $ramp_stop uic
+* Steps of at most 0.5 us, as in the powerup bench's slow ramp: with free steps the
+* run stopped at ss_cold with a timestep too small on ch0 near 0.37 ms
+tran 1u $ramp_stop 0 0.5u uic
 meas tran vmid_at_3v0 find v(xdut.vmid) at=1m
 echo "vmid_at_3v0_v = $&vmid_at_3v0"
 write below_range.raw
