@@ -33,11 +33,6 @@ Rload   pad   0     100k
 
 * KLU solves the matrix: the same error to 10 nV in about 80 % of the CPU time
 .option klu
-* Only the settled level is read, so the start-up need not be followed closely: a
-* truncation tolerance of 100 (7 by default) gives the same error to 1 uV in about
-* 60 % of the time, with the step held to 5 ns so that the supply ramp is resolved.
-* At 300 the ramp was stepped over and the run ended unpowered.
-.option trtol=100
 
 Xdut    in0 in1 in2 in3 pad ch0 ch1 ch2 ch3 ben frc vddh vddl 0 rt_core
 
@@ -47,7 +42,7 @@ save v(pad) v(in0)
 * The step is held to 5 ns: with free steps a mismatch sample once stopped with
 * a timestep too small while its latches settled during the supply ramp. The
 * error is settled to a few microvolts by 0.7 us.
-tran 5n 0.9u 0 5n uic
+tran 5n 0.9u uic
 let diff = v(pad) - v(in0)
 meas tran late avg diff from=0.8u to=0.9u
 meas tran drift pp diff from=0.8u to=0.9u
