@@ -12,9 +12,11 @@ Xseq    clk   rstf  sel0  sel1  obs_en force_en ch_on0 ch_on1 ch_on2 ch_on3 buf_
 * Reset filter
 * A reset edge of 1 ns left the inner node of the four-high reset stack in each
 * flop 0.33 V below vss at ss, -40 C and vddl 1.32 V, and 1.655 V across its
-* upper device. Through this RC of about 7 ns the kick is some 30 mV smaller.
+* upper device. Through this RC of about 2 ns it reads 1.627 V. A 7 ns RC did
+* better, but its slow crossing of the flops' threshold as vddl fell stopped
+* the mode bench with a timestep too small at four of twelve points.
 XRrst   rst_n    rstf  vss   rppd w=0.5u l=38u                  ; 20 kOhm
-XCrst   rstf     vss   cap_cmim w=14u l=14u                      ; about 0.3 pF
+XCrst   rstf     vss   cap_cmim w=5u l=5u                        ; about 40 fF, and the flops' inputs
 Xcore   in0   in1   in2   in3   pad   ch_on0 ch_on1 ch_on2 ch_on3 buf_en force_on
 + vddh  vddl  vss   rt_core
 
