@@ -100,7 +100,7 @@ def crossover(f, loop):
 STARTS = ((3.0, 0.5, 1.0), (3.0, 0.3, -5.0), (4.0, 0.7, 2.0), (2.0, 0.5, -2.0), (2.0, 1.5, 1.0))
 
 
-def fit_loop(f, loop, span=2.0, floor=0.1, limit=0.2):
+def fit_loop(f, loop, span=1.5, floor=0.1, limit=0.2):
     """Least-squares fit of a dominant pole, a pole pair and a signed zero.
 
     The residual is the complex logarithm of model over measurement (log
