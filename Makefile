@@ -3,8 +3,8 @@
 # ==============================================================================
 
 CONFIG ?= signoff/reintap.toml
-CONFIGS = signoff/reintap.toml signoff/rt_buffer.toml signoff/rt_channel.toml signoff/rt_vmid.toml \
-          signoff/rt_bias.toml signoff/rt_pad.toml signoff/rt_core.toml
+BLOCKS  = signoff/rt_buffer.toml signoff/rt_channel.toml signoff/rt_vmid.toml signoff/rt_bias.toml \
+          signoff/rt_pad.toml signoff/rt_core.toml
 CORNER ?= tt
 TEMP   ?=
 BENCH  ?= function
@@ -109,10 +109,16 @@ rows:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-# Every configuration is signed off even when an earlier one fails
+# Every configuration is signed off even when an earlier one fails. The drawn
+# blocks' configurations run one after another on two cores beside the whole IP's
+# on six, whose last long runs would otherwise leave cores idle; their log follows.
 test: synth extract
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/signoff
+	( status=0; for config in $(BLOCKS); do signoff run -j 2 $$config || status=1; done; \
+	  exit $$status ) >build/signoff/blocks.log 2>&1 & blocks=$$!; \
+	status=0; signoff run -j 6 signoff/reintap.toml || status=1; \
+	wait $$blocks || status=1; cat build/signoff/blocks.log; exit $$status
 
 clean:
 	rm -rf build spec
