@@ -134,7 +134,8 @@ The IP's pins are listed in the following table. Logic inputs are synchronous to
    * - rst_n
      - logic
      -
-     - asynchronous reset, every channel and the buffer off
+     - asynchronous reset, every channel and the buffer off; reaches the sequencer
+       through an RC of about 2 ns
    * - sel[1:0]
      - logic
      -
@@ -187,6 +188,15 @@ two terminals, and 1.65 V for the thin-oxide devices of the sequencer. Ratings b
 the operating range were not simulated, so no margin above them is claimed. ESD was not
 simulated; the clamps are modelled as load and leakage only.
 
+The process specification rates the thick oxide at 3.3 V from gate to source at 27 C.
+The design holds 3.6 V, so some devices exceed that rating for as long as a condition
+lasts: a selected M2, and the force switch in force mode, with the gate at VDDH and the
+source at the selected level (3.50 V at VDDH 3.6 V and 0.1 V); M1 and the assist of a
+channel whose deselected input sits at 5.5 V (up to 3.48 V, offstate_stress at ff_hot
+and 3.0 V, CI run); and the level shifters' devices while they switch (3.50 V,
+level_shift_stress). Every device that can see more than 3.3 V is at least 0.6 um
+(NMOS) or 0.5 um (PMOS) long.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 15 45
@@ -209,6 +219,10 @@ simulated; the clamps are modelled as load and leakage only.
    * - Junction temperature
      - -40 to 125 C
      -
+   * - VDDH rise with a deselected input at 5.5 V
+     - 3 V/us
+     - a rise in 10 ns puts up to 3.87 V on M1 when VDDH reaches 3.0 V (design
+       review, section 3)
 
 While VDDH is below its range, a deselected input at 5.5 V is not protected, because
 the mid-rail that holds M1's gate follows VDDH. The curve and table below give the largest
@@ -302,227 +316,35 @@ worse of the two.
 6.1 Signoff rows
 ----------------
 
-The table gives each row of the specification and the project's own rows at each corner,
-from the CI run, extracted. Where a row sweeps the input level (0.1, 0.8 and 1.5 V) the
-worst level is given.
+The first table gives each row of the specification and the project's own rows at each
+corner, from the CI run, extracted. Where a row sweeps the input level (0.1, 0.8 and
+1.5 V) or VDDH (3.0 and 3.6 V), the worst point is given; for rows bounded on both sides
+the range is given. A blank cell is a corner at which the row does not run. The tables
+of this section are written by ``scripts/sheet_rows.py`` (``make rows``) from the CI
+run's values and logs.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 30 22 10 8 8 8 8 6
+.. include:: datasheet_rows.rst
 
-   * - Parameter
-     - Condition
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-     - Unit
-   * - Pad error, four inputs observed in turn (whole IP)
-     -
-     - at most 12
-     - 1.517
-     - 1.601
-     - 1.698
-     - 1.506
-     - mV
-   * - Observe bandwidth, -3 dB, input to pad
-     - lowest of 0.1, 0.8, 1.5 V
-     - at least 15
-     - 25.9
-     - 25.3
-     - 18.8
-     - 23.5
-     - MHz
-   * - Observe bandwidth at 0.1 V (own row)
-     -
-     - at least 15
-     - 25.9
-     - 25.3
-     - 18.8
-     - 23.5
-     - MHz
-   * - Settling to 2 mV after a select change 0.2 to 1.4 V
-     - dead time included
-     - at most 400
-     - 254
-     - 291
-     - 283
-     - 230
-     - ns
-   * - DC error, pad minus input, mean and 3 sigma
-     - 30 samples, worst of 0.1, 0.8, 1.5 V
-     - within 12
-     - -5.14 / +2.96
-     - -4.99 / +2.83
-     - -5.19 / +2.74
-     - -5.33 / +3.02
-     - mV
-   * - Off-state disturbance at the pad
-     - 0 to 5.5 V, 2 MHz square, VDDH 3.0 and 3.6 V
-     - at most 5
-     - 2.42
-     - 2.39
-     - 2.09
-     - 2.41
-     - mV
-   * - Largest device voltage in the off state
-     - same square, VDDH 3.0 and 3.6 V
-     - at most 3.6
-     - 3.428
-     - 3.401
-     - 3.434
-     - 3.469
-     - V
-   * - Largest thin-oxide device voltage, off state (own row)
-     - VDDH 3.0 and 3.6 V
-     - at most 1.65
-     - 1.200
-     - 1.080
-     - 1.080
-     - 1.320
-     - V
-   * - Force resistance, pad to node
-     - 0.1 to 1.5 V, plus and minus 100 uA
-     - at most 400
-     - 161
-     - 205
-     - 265
-     - 151
-     - Ohm
-   * - Buffer phase margin into 30 pF
-     - lowest of 0.1, 0.8, 1.5 V
-     - at least 55
-     - 66.4
-     - 66.7
-     - 68.9
-     - 63.8
-     - deg
-   * - Buffer phase margin at 0.1 V (own row)
-     -
-     - at least 55
-     - 73.7
-     - 71.8
-     - 77.8
-     - 75.2
-     - deg
-   * - Observe power, both supplies
-     - tt only
-     - at most 7
-     - 4.52
-     -
-     -
-     -
-     - mW
-   * - Idle current, both supplies (own row)
-     -
-     - at most 150
-     - 86
-     - 64
-     - 67
-     - 116
-     - uA
-   * - Current into a deselected input (own row)
-     - 0.1, 1.0 and 5.5 V
-     - at most 1
-     - 0.82
-     - 0.73
-     - 0.45
-     - 0.83
-     - uA
-   * - Bus leakage from a 5.5 V deselected input (stretch)
-     - 125 C at every corner, bus 0.1 to 1.5 V
-     - at most 1
-     - 0.067
-     - 0.022
-     - 0.022
-     - 0.208
-     - nA
-   * - Mid-rail vmid
-     - VDDH 3.0 and 3.6 V, while switching
-     - 1.9 to 2.6
-     - 2.055 to 2.496
-     - 2.083 to 2.510
-     - 2.048 to 2.479
-     - 2.017 to 2.473
-     - V
-   * - Level-shifter flip (own row)
-     - VDDH 3.0 and 3.6 V
-     - at most 20
-     - 5.6
-     - 8.6
-     - 6.6
-     - 4.2
-     - ns
-   * - Level-shifter device stress (own row)
-     - VDDH 3.0 and 3.6 V
-     - at most 3.6
-     - 3.501
-     - 3.501
-     - 3.501
-     - 3.501
-     - V
-   * - Level-shifter thin-oxide stress (own row)
-     - VDDH 3.0 and 3.6 V
-     - at most 1.65
-     - 1.214
-     - 1.116
-     - 1.101
-     - 1.328
-     - V
-   * - Current between inputs at power-up and vddl loss (own row)
-     - tt, 5 samples
-     - at most 5
-     - 1.07
-     -
-     -
-     -
-     - uA
-   * - Device stress from VDDH at 3.0 V and at vddl loss (own row)
-     - 1 us and 1 ms ramps
-     - at most 3.6
-     - 3.403
-     - 3.406
-     - 3.435
-     - 3.440
-     - V
-   * - Device stress while changing channels (own row)
-     -
-     - at most 3.6
-     - 3.147
-     - 2.951
-     - 2.876
-     - 3.422
-     - V
-   * - Thin-oxide stress while changing channels (own row)
-     -
-     - at most 1.65
-     - 1.419
-     - 1.308
-     - 1.260
-     - 1.581
-     - V
-   * - Device stress through every mode change and vddl loss (own row)
-     - VDDH 3.0 and 3.6 V
-     - at most 3.6
-     - 3.466
-     - 3.494
-     - 3.460
-     - 3.490
-     - V
-   * - Thin-oxide stress through every mode change (own row)
-     - VDDH 3.0 and 3.6 V
-     - at most 1.65
-     - 1.470
-     - 1.428
-     - 1.316
-     - 1.583
-     - V
+Each drawn leaf is also signed off alone, in a configuration whose one row simulates
+that leaf extracted and the rest as schematics. Those rows are given below (CI run,
+``signoff/<leaf>.toml``).
+
+.. include:: datasheet_blocks.rst
+
+The benches print more figures that no row holds. The worst of each at each corner is
+given below, from the same runs (the pad slew rates between 20 and 80 % of the 1.2 V
+change, the largest excursion of the newly selected input from its source level, the
+pad's overshoot outside the two input levels, how far mid strays from vmid while the
+square is high, and the pad's return after VDDL is lost).
+
+.. include:: datasheet_printed.rst
+
+The full-power bandwidth over the 0.1 to 1.5 V range (a 0.7 V amplitude) follows from the
+lower slew rate as SR / (2 pi 0.7 V): FPBW_PLACEHOLDER.
 
 The sequencer's self-checking testbench and its reset test in Icarus Verilog ran with no
-failed check and no unknown output (logic bench, RTL). The mode bench also prints the time
-the pad takes to come back within 2 mV after VDDL is lost for 2 us and restored while
-observing: 672 ns at worst (ss_hot, 3.0 V), with no limit.
+failed check and no unknown output (logic bench, RTL). The mode bench's return time is
+measured from the moment VDDL starts to return.
 
 6.2 Model
 ---------
@@ -532,13 +354,13 @@ on-resistance against level, a deselected channel's coupling capacitance and lea
 the bus, the bus and channel capacitances, the buffer's offset, its loop gain as a
 dominant pole, a complex pole pair and a zero, its slew limits, the series resistor and
 pad capacitance, and the force switch. The model bench fits every parameter at each
-corner from block simulations of the extracted channel and buffer and the schematic pad,
+corner from block simulations of the extracted channel, buffer and pad,
 and then compares the model's -3 dB bandwidth from input to pad with the extracted core's
 at 0.1, 0.8 and 1.5 V. The table gives the model bench's figures in the CI run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 13 13 13 13
+   :widths: 30 12 12 12 12 12 12
 
    * - Figure
      - Limit
@@ -546,30 +368,35 @@ at 0.1, 0.8 and 1.5 V. The table gives the model bench's figures in the CI run.
      - ss_cold
      - ss_hot
      - ff_hot
+     - ff_cold
    * - Core bandwidth, 0.1 / 0.8 / 1.5 V (MHz, extracted)
      -
-     - 25.92 / 31.36 / 31.94
-     - 25.27 / 27.98 / 28.44
-     - 18.79 / 26.42 / 26.68
-     - 23.54 / 34.75 / 35.49
+     - 26.00 / 31.47 / 32.05
+     - 25.36 / 28.09 / 28.55
+     - 18.83 / 26.46 / 26.73
+     - 23.61 / 34.84 / 35.57
+     - 31.73 / 36.01 / 36.71
    * - Model bandwidth, 0.1 / 0.8 / 1.5 V (MHz, model)
      -
-     - 26.38 / 31.40 / 31.88
-     - 25.61 / 27.69 / 28.06
-     - 19.10 / 26.90 / 27.06
-     - 24.08 / 35.82 / 36.45
+     - 26.59 / 31.72 / 32.18
+     - 25.82 / 27.93 / 28.30
+     - 19.20 / 27.09 / 27.26
+     - 24.25 / 36.14 / 36.80
+     - 32.61 / 38.22 / 38.87
    * - Largest bandwidth error (model_agreement)
      - at most 10 %
-     - 1.77 %
-     - 1.34 %
-     - 1.81 %
-     - 3.05 %
+     - 2.28 %
+     - 1.82 %
+     - 2.36 %
+     - 3.73 %
+     - 6.14 %
    * - Phase margin from the fitted loop (own row)
      - at least 55 deg
-     - 67.65 deg
-     - 66.99 deg
-     - 69.38 deg
-     - 64.38 deg
+     - 67.46 deg
+     - 66.71 deg
+     - 69.17 deg
+     - 64.02 deg
+     - 63.84 deg
 
 The model leaves out noise, supply dependence, the loss of VDDL, the sequencer and its
 dead time, mismatch, device stress, the output stage's swing limits and the clamps'
@@ -580,7 +407,8 @@ parabola through the three fitted levels reads up to 16 % high between them (33.
 6.3 Sequencer
 -------------
 
-The sequencer's netlist from ``make synth`` (40 cells, 867 um²), which the benches
+The sequencer's netlist from ``make synth`` (38 cells, 829 um², mapped to no cell with
+three or four devices in series), which the benches
 simulate as the kit's transistor netlists, is placed and routed by the kit's stock
 OpenROAD flow (``make flow``, the flow bench of the CI run). The flow times it at the slow
 (1.08 V, 125 C) and fast (1.32 V, -40 C) stdcell corners with a 5% derate, early and late,
@@ -597,31 +425,36 @@ gives the figures of that run.
      - fast
    * - Worst setup slack
      - at least 0 ns
-     - 37.75 ns
-     - 39.11 ns
+     - 38.03 ns
+     - 39.22 ns
    * - Worst hold slack
      - at least 0 ns
-     - 0.39 ns
-     - 0.16 ns
+     - 0.42 ns
+     - 0.17 ns
    * - Violations after detailed routing
      - 0
      - 0
      -
 
-The routed block holds 63 cells (1,129 um²) in a 140 x 140 um die: the 40 of
-the netlist, 20 buffers that the flow added to repair hold on the input paths,
-and 3 clock buffers. The benches simulate the netlist before the flow, without
+The routed block holds 59 cells (1,058 um²) in a 140 x 140 um die: the 38 of
+the netlist, 18 buffers that the flow added in its timing repair (input, output and
+hold buffers), and 3 clock buffers. The benches simulate the netlist before the flow, without
 those buffers.
 
 7. Typical curves
 =================
 
-The curves below are drawn by ``make datasheet`` (``scripts/datasheet.py``) from its own
-``signoff sim`` runs on this tree, and the buck-ripple capture by ``make model``
-(``scripts/model_ripple.py``). Every run simulates rt_buffer and rt_channel extracted
-and the other blocks as schematics; the figures that each plot carries are listed with
-their runs in ``doc/datasheet_curves.txt``, which the same generator writes. Where a plot
-repeats a figure of section 6.1 it agrees with the CI run to the printed digits.
+The curves of sections 7.1 to 7.5 were drawn by ``make datasheet``
+(``scripts/datasheet.py``) from its own ``signoff sim`` runs on the tree before the
+fifth corner and the drawn leaves (commit 2827b95), with rt_buffer and rt_channel
+extracted and the other blocks schematic, at the four corners of that tree. They have
+not been redrawn on this tree: its run of the below-range deck stopped at ff_cold with a
+singular matrix at the first time point (on an internal node of one of the extracted
+rt_bias's resistor units) and a timestep too small on ch0, which a node shunt did not
+mend (design review, section 4). The figures they carry are listed with their runs in
+``doc/datasheet_curves.txt``. Section 6.1 gives this tree's figures; where a curve
+repeats one, the CI run's figure governs. The buck-ripple capture of section 7.6 was
+redrawn by ``make model`` on this tree.
 
 7.1 Observe response
 --------------------
@@ -693,7 +526,7 @@ tree, tt).
      - 20.00 mV
      - 20.00 mV
    * - Pad ripple, peak to peak
-     - 19.42 mV
+     - 19.43 mV
      - 19.38 mV
    * - Pad minus input, mean
      - -1.13 mV
@@ -702,8 +535,8 @@ tree, tt).
      - 1.34 mV
      - 1.35 mV
    * - Pad minus input, peak
-     - 2.32 mV
-     - 2.50 mV
+     - 2.31 mV
+     - 2.49 mV
    * - 2 MHz line at the pad (input 8.11 mV)
      - 8.04 mV
      -
@@ -711,7 +544,7 @@ tree, tt).
      - -18.0 dBc at 6 MHz
      -
    * - Model minus core, rms and peak
-     - 0.10 mV and 0.75 mV
+     - 0.10 mV and 0.74 mV
      -
 
 The mean error is mostly the series resistor's drop into the tester's 100 kOhm (1 mV
@@ -784,21 +617,31 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow as a separat
 The design's limits are listed below. Each was seen in the runs named, and none is
 covered by a row of the specification.
 
-- **Stretch bandwidth.** The 25 MHz stretch bandwidth is missed at ss_hot (18.8 MHz) and
-  ff_hot (23.5 MHz).
+- **Stretch bandwidth.** The 25 MHz stretch bandwidth is missed at ss_hot and ff_hot
+  (section 6.1) and at the six crossed corners at 125 C (19.99 to 22.68 MHz).
 - **Wake-up time.** From a buffer enable to a settled pad takes up to about 0.5 us at
   ss_cold, because the buffer's cascode bias charges from zero. This applies when observe
   mode starts and when force mode ends.
-- **Pad overshoot.** A 0.2 to 1.4 V channel change overshoots the pad by up to 0.36 V
-  before it settles (settle bench, settle.excursion_mv).
+- **Pad overshoot.** A 0.2 to 1.4 V channel change overshoots the pad by up to about
+  0.36 V before it settles (settle.excursion_mv, section 6.1).
+- **Kick into the selected input.** When a channel is selected, the bus, still at the
+  previous input's level, shares its charge with the new input through its 1 kOhm source.
+  The input moves by up to about 0.7 V and is back within 10 mV some 15 ns later
+  (settle.input_kick_mv, section 6.1; duration from a ``signoff sim`` settle run at tt
+  that kept its waveform). A node with a higher source impedance moves further and for
+  longer.
 - **Input range.** An observed or forced input must stay within 0.1 to 1.5 V. Nodes that
   swing to 5.5 V can be observed only through an attenuator, which is not part of this
   IP.
 - **Power sequencing.** VDDH must be up before a deselected input rises above 3.6 V
-  (section 4). Ramps of VDDH faster than 1 us were not simulated.
+  (section 4), and must rise no faster than 3 V/us while an input sits at 5.5 V. The
+  powerup bench judges its 1 us and 1 ms ramps from VDDH at 3.0 V; its VDDL-loss run
+  ramps VDDH in 10 ns with VDDL present and is judged only from 1.5 us.
 - **Trim.** The DC error is given before trim. No trim is built into the IP.
 - **Noise.** Noise was not simulated.
 - **ESD.** The pad clamps are simulated as load and leakage only. No ESD event was
   simulated.
-- **One channel drawn.** Only one channel is drawn. A second drawn channel beside it on
-  the bus would add its own coupling to the off-state disturbance (2.42 mV of 5 mV).
+- **Core wiring.** Every leaf is drawn, but the core that joins them is not, so the
+  wiring between the blocks (the bus above all) carries estimated loads and no coupling.
+  The off-state disturbance on the drawn core is a pending row of
+  ``signoff/rt_core.toml``.

@@ -185,8 +185,10 @@ below gives each case, its severity, the fix and the bench or run that covers it
      - serious
      - Two compare outputs (xnor2) fell together when obs_en fell, because the request
        masked the channel number with obs_en, and left the stack's inner node 0.36 V
-       below vss. The channel number is now compared unmasked, and synthesis maps to
-       no cell with three or four devices in series (section 3).
+       below vss. The channel number is now compared unmasked, synthesis maps to no
+       cell with three or four devices in series, and the power-on reset reaches the
+       flops, whose reset path is a four-high stack, through an RC of about 2 ns
+       (section 3).
      - settle and mode benches at the five corners (switching_thin_oxide_stress,
        mode_thin_oxide_stress) and at ss_cold with vddl 1.32 V
        (switching_thin_oxide_stress_cold, mode_thin_oxide_stress_cold)
@@ -656,9 +658,34 @@ stacks alone, moved the worst case to a nor2's PMOS stack whose two inputs rose
 together (1.699 V, same run). The channel number is now compared unmasked (it selects
 nothing in idle, so the outputs are unchanged, and the sequencer's testbench passes),
 and synthesis maps to no cell with three or four devices in series. The sequencer alone
-then reads 1.625 V at ss_cold with vddl 1.32 V (a nand2 whose two compare inputs fall
-together when sel0 and sel1 change at once) and 1.599 V before the change at ff_cold;
-the rows at every corner and at ss_cold with vddl 1.32 V hold it (section 1).
+then read 1.625 V at ss_cold with vddl 1.32 V (a nand2 whose two compare inputs fall
+together when sel0 and sel1 change at once) and 1.599 V before the change at ff_cold.
+The whole mode bench, whose sequencer-alone copy had stopped before VDDL is lost, then
+found 1.655 V at ss_cold, vddh 3.0 V and vddl 1.32 V, inside a flop (sg13g2_dfrbpq_1)
+as the power-on reset fell with its 1 ns edge while VDDL began to fall: the flop's reset
+path is a four-high stack, which no mapping avoids. A 5 ns reset edge took the sequencer
+alone from 1.621 to 1.592 V, so rst_n now reaches the sequencer through an RC in
+rt_top. At about 7 ns (20 kOhm and 0.3 pF) the mode bench read 1.623 V there, but in the
+next CI run four of its twelve runs stopped with a timestep too small on clk about 5 ns
+after reset fell, while the flops crossed their threshold slowly as VDDL fell. At about
+2 ns (20 kOhm and 40 fF with the flops' inputs) the bench reads 1.627 V at that point
+and ran at tt and 3.6 V, where the 7 ns RC had stopped.
+
+**Start-up tolerance of the DC-error bench.** A truncation tolerance of 100 in the
+DC-error bench's start-up gave the same error to every printed digit on nominal runs at
+ss_cold and in 30 samples at ss_cold and 0.1 V, in about 60 % of the time. In the CI run
+171 of its 450 runs stopped with a timestep too small near 40 ns, during the supply
+ramp; the bench is back at the default tolerance.
+
+**Model fault at the fifth corner.** Under the planted Miller-capacitor fault, the
+model bench refuses its loop fit at ff_cold and 1.5 V (worst log residual 0.229 against
+its 0.2 bound; the margin that fit gives, 36.7 deg, fails the row plainly), so that row
+errs rather than fails and signoff does not count the fault as caught. More starting
+points for the fit found the same optimum. Fitted up to 1.5 times the crossover instead
+of twice, the same faulted loop reads a residual of 0.060 and 37.5 deg, and the design's
+loops at the five corners 0.044 at most (0.085 before), their margins within 1.4 deg of
+the wider fit's (fits of the CI run's loop data, read again). The fit now stops at 1.5
+times the crossover, and the bound stays at 0.2.
 
 **Leaves drawn.** The level shifter became a cell of its own, placed by the channel.
 With a 1 um gap between the channel's and the level shifter's well-tap rows, the two
@@ -704,35 +731,54 @@ holds it; the pad figure on the core stays the one judged.
 These were seen in the runs named above and are not covered by a row of the
 specification; none of them is mended yet.
 
+- **CI time.** The whole sign-off of the seven configurations takes CI_TIME_PLACEHOLDER on
+  8 cores, over the 30 minutes aimed at. Every leaf now simulates extracted (the ladder
+  and bias resistors alone are 80 resistor units), five corners run where four did, and
+  the rows of S1 and S2 add points. The benches were made cheaper where the figures stay
+  the same to their printed digits (KLU in the ac, level-shifter, deselect, force and
+  leak benches; a looser truncation tolerance in the DC-error bench's start-up; VDDL lost
+  for 1 us instead of 2 in the mode bench). The largest remaining costs are the mode bench
+  (twelve runs of 4.5 us of the whole IP with its sequencer), the DC-error bench (450
+  runs, each a start-up of the whole core) and the function and settle benches. No row,
+  corner, level or sample was dropped.
 - **Wake-up time.** The time from a buffer enable to a settled pad is up to about 0.5 us
   at ss_cold (section 3, slow first enable). No row asks for it; a user who leaves force
-  mode or enables observe mode should wait that long.
+  mode or enables observe mode should wait that long. It is also most of the DC-error
+  bench's run time.
 - **Pad overshoot.** The settle bench's 0.2 to 1.4 V change overshoots the pad by up to
-  0.36 V (settle.excursion_mv). A node that the tester drives from the pad through another
-  path would see it.
-- **Stress margin in the mode bench.** The largest device voltage over the mode bench
-  (CI run of 2026-12-20, extracted buffer and channel) is 3.494 V at ss_cold and 3.6 V:
-  the drain-source voltage of channel 1's G2 driver cascode XPg2c, 430 ns after vddl
-  starts to return, about when the sequencer, out of reset, turns the channel on again;
-  the buffer's XMS1 follows with 3.463 V gate-drain. About 0.1 V is left to the 3.6 V
-  row.
-- **Thin-oxide margin in the sequencer.** The thin-oxide rows of the settle and mode
-  benches read 1.581 and 1.583 V at ff_hot (vddl 1.32 V) against 1.65 V. The devices are
-  PMOS of the sequencer's standard cells, at clock edges (1600.9 and 1900.9 ns in the
-  mode bench), 0.26 V beyond vddl; the cause is not analysed. 67 mV is left.
-- **Disturbance margin.** The extracted channel gives at most 2.42 mV of off-state
-  disturbance (tt, 3.6 V; CI run of 2026-12-20) against 5 mV, most of it M2's own strip
-  coupling. A second drawn channel next to it on the bus would add its own share; only
-  one channel is drawn.
-- **Latch halves in the channel layout.** The level shifter's two latch halves are
-  mirrored, but their neighbours differ (one half lies next to the G2 drivers). The
-  extracted delay met the row at every corner; no mismatch run was made on the drawn
-  channel.
-- **Fast supply ramps.** The powerup bench ramps vddh in 1 us. A faster ramp, or vddh
-  rising while vddl is already up, is not simulated.
+  about 0.36 V (settle.excursion_mv). A node that the tester drives from the pad through
+  another path would see it.
+- **Kick into the selected input.** A select connects the bus, still at the previous
+  input's level, to the new input through its 1 kOhm source: the input moves by up to
+  about 0.7 V for some 15 ns (settle.input_kick_mv, S5). No row holds it.
+- **Stress margin in the mode bench.** The largest device voltage over the mode bench is
+  about 3.5 V (CI run), about 0.1 V short of the 3.6 V row.
+- **Thin-oxide margin in the sequencer.** At ss_cold with vddl 1.32 V the sequencer's
+  worst device reads about 1.62 V against 1.65 V (section 3, S2), a two-high NMOS stack
+  whose two compare inputs fall together when sel0 and sel1 change at once. The figure
+  moves by some 10 mV with the simulator's step (1.458 to 1.470 V at tt for largest steps
+  of 1, 2 and 5 ns).
+- **DC error spread.** With every leaf extracted, the 3-sigma band of the DC error widened
+  from about +-4 mV to about +-6 mV (sigma from about 1.35 to 2.0 mV at tt); the cause is
+  not analysed. The row holds with some 5 mV to spare.
+- **Solver trouble with the extracted rt_bias.** With rt_bias extracted, the model
+  bench's channel deck found no transient operating point with KLU at ss_cold (timestep
+  too small on a node of the reference resistor's chain), and the datasheet's
+  below-range deck stopped at ff_cold at its first time point (a singular matrix on an
+  internal node of one resistor unit). Both run with the schematic rt_bias; the channel
+  deck now runs without KLU (about four times slower), and the datasheet's curves were not
+  redrawn on this tree.
+- **Disturbance margin.** The core's pad disturbance is at most about 2.7 mV (CI run,
+  ff_cold, 3.6 V) and 2.53 mV at the crossed corners, against 5 mV, with the core's
+  wiring estimated (S3, the next piece of work).
+- **Drawn level shifter.** The latch halves are now drawn once and mirrored in their own
+  cell, with alike neighbours. No mismatch run was made on the drawn level shifter.
+- **Fast supply ramps.** A VDDH ramp of 10 ns with VDDL present puts up to 3.87 V on M1
+  of a 5.5 V input (section 3, S7); the datasheet asks for at most 3 V/us.
+- **Power-up bench over mismatch.** CI runs the power-up bench's mismatch samples at tt
+  only. At ss_cold they needed the slow ramp's step capped at 0.5 us (section 3).
 - **Routed sequencer.** The benches simulate the sequencer's netlist before placement.
-  The flow adds 20 hold buffers on the input paths and 3 clock buffers, which only the
-  flow's timing sees.
+  The flow adds hold and clock buffers, which only the flow's timing sees.
 - **Model's force path.** The model's force path (series resistor, force switch and
   channel) takes its parameters from the block fits, but was not compared with the force
   bench. Its slew rates were compared with transistors only inside the buck-ripple
