@@ -12,7 +12,8 @@ the buffer is disabled and the tester drives a trim voltage from the pad into th
 
 Each input passes through two stacked sg13_hv NMOS switches whose gates are biased at
 different levels while the channel is off, so a deselected input may swing from 0 to
-5.5 V while no device sees more than 3.6 V across any pair of terminals. A sequencer in
+5.5 V while no device sees more than 3.6 V from gate to source, gate to drain or drain to
+source. A sequencer in
 1.2 V logic makes every change of channel or mode break-before-make. The main figure is
 an observe bandwidth of at least 15 MHz into the tester's 30 pF and 100 kOhm.
 
@@ -114,7 +115,7 @@ The IP's pins are listed in the following table. Logic inputs are synchronous to
    * - pad
      - analog
      - 0.1 to 1.5 V
-     - tester pin, 30 pF and 100 kOhm load
+     - tester pin, 30 pF and 100 kOhm load needed while observing
    * - vddh
      - supply
      - 3.0 to 3.6 V
@@ -183,8 +184,10 @@ force_on and waits two clock cycles (100 ns) before the new state is set.
 4. Absolute maximum ratings
 ===========================
 
-The ratings below follow from the 3.6 V that every sg13_hv device may see between any
-two terminals, and 1.65 V for the thin-oxide devices of the sequencer. Ratings beyond
+The ratings below follow from the 3.6 V that every sg13_hv device may see from gate to
+source, gate to drain or drain to source, and 1.65 V for the thin-oxide devices of the
+sequencer. M1's drain and the assist's gate in a deselected channel sit at that input's
+level, up to 5.5 V, above the substrate. Ratings beyond
 the operating range were not simulated, so no margin above them is claimed. ESD was not
 simulated; the clamps are modelled as load and leakage only.
 
@@ -619,6 +622,9 @@ covered by a row of the specification.
 
 - **Stretch bandwidth.** The 25 MHz stretch bandwidth is missed at ss_hot and ff_hot
   (section 6.1) and at the six crossed corners at 125 C (19.99 to 22.68 MHz).
+- **Pad load.** The buffer is stable with the tester's 30 pF and 100 kOhm on the pad.
+  With the pad open it is close to oscillation, so observe mode must be entered only
+  while the tester is connected.
 - **Wake-up time.** From a buffer enable to a settled pad takes up to about 0.5 us at
   ss_cold, because the buffer's cascode bias charges from zero. This applies when observe
   mode starts and when force mode ends.

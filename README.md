@@ -6,7 +6,8 @@ analog pad, so that a production tester can watch the node at switching speed th
 unity-gain buffer (observe mode) or drive a trim voltage into it from the pad (force mode).
 Each input passes through a stacked pair of thick-oxide NMOS switches with staggered gate
 bias, so that a deselected input can swing from 0 to 5.5 V while no device sees more than
-3.6 V. A 1.2 V sequencer makes every change break-before-make.
+3.6 V from gate to source, gate to drain or drain to source. A 1.2 V sequencer makes every
+change break-before-make.
 
 ```
            rt_channel (x4)                               rt_buffer            rt_pad
