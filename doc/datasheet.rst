@@ -20,13 +20,14 @@ an observe bandwidth of at least 15 MHz into the tester's 30 pF and 100 kOhm.
 Features:
 
 - four inputs, 0 to 5.5 V while deselected, 0.1 to 1.5 V while observed or forced
-- observe bandwidth 18.8 MHz or more, settling to 2 mV within 291 ns after a channel
-  change
-- DC error before trim within 5.4 mV (mean and 3 sigma over mismatch)
-- off-state disturbance at most 2.4 mV from a 0 to 5.5 V, 2 MHz square on a deselected
-  input
-- force path of at most 265 Ohm from pad to node
-- 4.5 mW in observe mode, 116 uA or less in idle
+- observe bandwidth 18.8 MHz or more (ss_hot), settling to 2 mV within 291 ns after a
+  channel change (ss_cold)
+- DC error before trim from -7.12 to +5.53 mV (mean and 3 sigma over mismatch, ff_hot
+  and ff_cold)
+- off-state disturbance at most 2.67 mV from a 0 to 5.5 V, 2 MHz square on a deselected
+  input (ff_cold, VDDH 3.6 V)
+- force path of at most 265 Ohm from pad to node (ss_hot)
+- 4.48 mW in observe mode (tt), 117 uA or less in idle (ff_hot)
 - VDDH 3.0 to 3.6 V, VDDL 1.08 to 1.32 V, -40 to 125 C
 
 Every figure in this datasheet names the run that made it and whether it comes from the
@@ -35,11 +36,13 @@ extracted layout, the schematic or the Verilog-A model. *Extracted* means that e
 was simulated from its drawn layout, extracted with capacitance only and its parallel
 fingers merged, while the core's wiring between the leaves (not yet drawn) carries
 estimated loads and the sequencer's standard cells are their transistor netlists with
-estimated wire loads. Unless stated otherwise the figures come from the ``signoff run``
-of ``signoff/reintap.toml`` that ``.ci/run`` made on a clean clone on 2026-12-20 (the
-*CI run*), at the five corners of section 5. A bound in section 1 is the worst of the CI
-run and of the crossed corners of the design review, section "Crossed corners", and names
-both.
+estimated wire loads. signoff's own table labels the rows whose benches include the
+sequencer "met on the schematic", because those cells have no extracted layout. Unless
+stated otherwise the figures come from the ``signoff run`` of ``signoff/reintap.toml``
+that ``.ci/run`` made on a clean clone of this tree on 2026-12-21 (the *CI run*), at the
+five corners of section 5. The bounds in section 1 are the worst of the CI run, with the
+corner that gives each. The crossed corners of the design review, section "Crossed
+corners", stay within them for every row that they run.
 
 2. Block diagram
 ================
@@ -187,9 +190,9 @@ force_on and waits two clock cycles (100 ns) before the new state is set.
 The ratings below follow from the 3.6 V that every sg13_hv device may see from gate to
 source, gate to drain or drain to source, and 1.65 V for the thin-oxide devices of the
 sequencer. M1's drain and the assist's gate in a deselected channel sit at that input's
-level, up to 5.5 V, above the substrate. Ratings beyond
-the operating range were not simulated, so no margin above them is claimed. ESD was not
-simulated; the clamps are modelled as load and leakage only.
+level, up to 5.5 V, above the substrate. Ratings beyond the operating range were not
+simulated, so no margin above them is claimed. ESD was not simulated; the clamps are
+modelled as load and leakage only.
 
 The process specification rates the thick oxide at 3.3 V from gate to source at 27 C.
 The design holds 3.6 V, so some devices exceed that rating for as long as a condition
@@ -231,8 +234,10 @@ While VDDH is below its range, a deselected input at 5.5 V is not protected, bec
 the mid-rail that holds M1's gate follows VDDH. The curve and table below give the largest
 thick-oxide device voltage within 2 us of each VDDH level, for 5.5 V on deselected in0
 while VDDH rises at 3 V/ms with VDDL absent. They come from ``make datasheet`` (bench
-sheet_below_range, extracted, four corners). The device is M1 of that channel, from drain
-to source at the lowest levels and from gate to drain above them.
+sheet_below_range) on the tree before the fifth corner and the drawn leaves, with
+rt_buffer and rt_channel extracted and the other blocks schematic, at that tree's four
+corners (section 7). The device is M1 of that channel, from drain to source at the
+lowest levels and from gate to drain above them.
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +264,8 @@ to source at the lowest levels and from gate to drain above them.
 VDDH must therefore reach 2.8 V before a deselected input rises above 3.6 V, or the
 system must accept the excess across M1 for the length of the ramp. From VDDH at 3.0 V on,
 the powerup_stress row holds 3.6 V at every corner (section 6.1). The channels stay open
-while VDDL is absent, so almost no current flows between inputs during the ramp (1.07 uA
-at most, powerup_current).
+while VDDL is absent, so almost no current flows between inputs during the ramp (0.75 uA
+at most in the CI run, powerup_current at tt).
 
 5. Operating conditions
 =======================
@@ -343,7 +348,8 @@ square is high, and the pad's return after VDDL is lost).
 .. include:: datasheet_printed.rst
 
 The full-power bandwidth over the 0.1 to 1.5 V range (a 0.7 V amplitude) follows from the
-lower slew rate as SR / (2 pi 0.7 V): FPBW_PLACEHOLDER.
+lowest slew rate of the table as SR / (2 pi 0.7 V): 4.7 MHz, from the rising 20.7 V/us at
+ss_cold (CI run, extracted).
 
 The sequencer's self-checking testbench and its reset test in Icarus Verilog ran with no
 failed check and no unknown output (logic bench, RTL). The mode bench's return time is
@@ -381,25 +387,25 @@ at 0.1, 0.8 and 1.5 V. The table gives the model bench's figures in the CI run.
      - 31.73 / 36.01 / 36.71
    * - Model bandwidth, 0.1 / 0.8 / 1.5 V (MHz, model)
      -
-     - 26.59 / 31.72 / 32.18
-     - 25.82 / 27.93 / 28.30
-     - 19.20 / 27.09 / 27.26
-     - 24.25 / 36.14 / 36.80
-     - 32.61 / 38.22 / 38.87
+     - 26.85 / 32.41 / 32.95
+     - 26.04 / 28.61 / 29.00
+     - 19.24 / 27.24 / 27.43
+     - 24.32 / 36.20 / 36.91
+     - 32.90 / 37.08 / 37.41
    * - Largest bandwidth error (model_agreement)
      - at most 10 %
-     - 2.28 %
-     - 1.82 %
-     - 2.36 %
-     - 3.73 %
-     - 6.14 %
+     - 3.29 %
+     - 2.67 %
+     - 2.96 %
+     - 3.91 %
+     - 3.71 %
    * - Phase margin from the fitted loop (own row)
      - at least 55 deg
-     - 67.46 deg
-     - 66.71 deg
-     - 69.17 deg
-     - 64.02 deg
-     - 63.84 deg
+     - 66.26 deg
+     - 66.50 deg
+     - 68.85 deg
+     - 63.86 deg
+     - 62.79 deg
 
 The model leaves out noise, supply dependence, the loss of VDDL, the sequencer and its
 dead time, mismatch, device stress, the output stage's swing limits and the clamps'
@@ -481,8 +487,9 @@ times dotted. It settles to 2 mV in 254 ns and 206 ns after the request, the seq
 -------------------------
 
 The pad's deviation from its quiet level while deselected in0 carries a 0 to 5.5 V,
-2 MHz square with 5 ns edges, at tt with VDDH at 3.3 V (2.20 mV peak) and 3.6 V (2.42 mV,
-the worst of the offstate bench's eight runs).
+2 MHz square with 5 ns edges, at tt with VDDH at 3.3 V (2.20 mV peak) and 3.6 V
+(2.42 mV), from the datasheet's runs of the earlier tree. On this tree the CI run gives
+at most 2.67 mV, at ff_cold with VDDH at 3.6 V (section 6.1).
 
 .. image:: datasheet_disturbance.png
 

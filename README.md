@@ -24,86 +24,84 @@ change break-before-make.
 
 ## Results
 
-The tables below give the worst figure of each row over the four corners (tt, ss_cold,
-ss_hot and ff_hot) and every level the row names. They come from the `signoff run` of
-each configuration that `.ci/run` made on a clean clone of this tree on 2026-12-20, which
-took 23 minutes on 8 cores (165 CPU-minutes) and ended `SIGNOFF PASS` for
-`signoff/reintap.toml`, `signoff/rt_buffer.toml` and `signoff/rt_channel.toml`.
-`signoff/pending` is empty.
+The table below gives the worst figure of each row of the specification over the five
+corners (tt, ss_cold, ss_hot, ff_hot and ff_cold) and every level that the row names. It
+comes from the `signoff run` of `signoff/reintap.toml` that `.ci/run` made on a clean
+clone of this tree on 2026-12-21. That CI run took 86 minutes on 8 cores. It ended
+`SIGNOFF PASS` for `signoff/reintap.toml` and for the configurations of the five drawn
+leaves, and `SIGNOFF OPEN` for `signoff/rt_core.toml`, whose off-state row is on the
+pending list (below).
 
-In the source column, *extracted* means that the bench simulated rt_buffer and
-rt_channel (with its level shifter) from their drawn layouts, extracted with capacitance
-only and their parallel fingers merged, while rt_bias, rt_vmid, rt_pad, the core's own
-level shifters and the sequencer's standard cells are schematics with junction areas and
-estimated wire loads. Every simulated bench of `signoff/reintap.toml` includes at least
-one drawn block, so none of its rows is a schematic figure alone. signoff's own table
-(`build/signoff/reintap/spec/values.csv`) labels these figures "schematic"; the decks
-in each run folder hold the extracted subcircuits. *RTL* means Icarus Verilog. *Model*
-means the Verilog-A model with the parameters that the model bench fitted at that corner
-from the extracted blocks, and *flow* the stock OpenROAD flow's routed sequencer timed by
-OpenSTA. Limits are the specification's; rows marked *own row* are the project's.
+*Extracted* means that every leaf (rt_channel with its rt_ls, the core's two rt_ls,
+rt_vmid, rt_bias, rt_buffer and rt_pad) was simulated from its drawn layout, extracted
+with capacitance only and its parallel fingers merged. The core's wiring between the
+leaves is not drawn yet and carries estimated loads, and the sequencer's standard cells
+are their transistor netlists with estimated wire loads. signoff's own table
+(`build/signoff/reintap/spec/table.md`) labels the rows whose benches include the
+sequencer "met on the schematic", because those cells have no extracted layout. *RTL*
+means Icarus Verilog, *model* the Verilog-A model with the parameters that the model
+bench fitted at each corner from the extracted blocks, and *flow* the stock OpenROAD
+flow's routed sequencer timed by OpenSTA.
 
-### Whole IP (`signoff/reintap.toml`, bench in parentheses)
-
-| Row | Limit | Worst figure | Where | Source | Status |
+| Row (bench) | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Main function at tt, worst pad error (function) | at most 12 mV | 1.52 mV | tt | extracted | met |
 | Main function, every corner (function) | at most 12 mV | 1.70 mV | ss_hot | extracted | met |
 | Observe bandwidth, lowest of 0.1, 0.8, 1.5 V (ac) | at least 15 MHz | 18.8 MHz | ss_hot | extracted | met |
 | Settling after a select change, dead time included (settle) | at most 400 ns | 291 ns | ss_cold | extracted | met |
-| DC error before trim, mean and 3 sigma of 30 samples (dcerr) | within 12 mV | -5.33 mV | ff_hot, 1.5 V | extracted | met |
-| Off-state disturbance at the pad (offstate) | at most 5 mV | 2.42 mV | tt, 3.6 V | extracted | met |
-| Off-state device stress (offstate) | at most 3.6 V | 3.469 V | ff_hot, 3.0 V | extracted | met |
+| DC error before trim, mean and 3 sigma of 30 samples (dcerr) | within 12 mV | -7.12 mV | ff_hot, 1.5 V | extracted | met |
+| Off-state disturbance at the pad (offstate) | at most 5 mV | 2.67 mV | ff_cold, 3.6 V | extracted | met |
+| Off-state device stress (offstate) | at most 3.6 V | 3.478 V | ff_hot, 3.0 V | extracted | met |
 | Force resistance, pad to node (force) | at most 400 Ohm | 265 Ohm | ss_hot | extracted | met |
-| Buffer phase margin, lowest of 0.1, 0.8, 1.5 V (loop) | at least 55 deg | 63.8 deg | ff_hot | extracted | met |
-| Observe power (power) | at most 7 mW | 4.52 mW | tt | extracted | met |
-| Mid-rail (vmid) | 1.9 to 2.6 V | 2.017 to 2.510 V | all corners, 3.0 and 3.6 V | extracted | met |
+| Buffer phase margin, lowest of 0.1, 0.8, 1.5 V (loop) | at least 55 deg | 62.4 deg | ff_cold | extracted | met |
+| Observe power (power) | at most 7 mW | 4.48 mW | tt | extracted | met |
+| Mid-rail (vmid) | 1.9 to 2.6 V | 2.009 to 2.508 V | ff_hot, 3.0 V and ss_cold, 3.6 V | extracted | met |
 | Sequencer testbench failures (logic) | 0 | 0 | one run | RTL | met |
 | Unknown outputs after reset (logic) | 0 | 0 | one run | RTL | met |
-| Model against core, largest bandwidth error at 0.1, 0.8, 1.5 V (model) | at most 10 % | 3.05 % | ff_hot | model against extracted | met |
-| Sequencer setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 37.75 ns | slow | flow | met |
-| Sequencer hold slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.16 ns | fast | flow | met |
+| Model against core, largest bandwidth error at 0.1, 0.8, 1.5 V (model) | at most 10 % | 3.91 % | ff_hot | model against extracted | met |
+| Sequencer setup slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 38.03 ns | slow | flow | met |
+| Sequencer hold slack, slow and fast corners, 5 % derate (flow) | at least 0 ns | 0.17 ns | fast | flow | met |
 | Sequencer violations after detailed routing (flow) | 0 | 0 | one run | flow | met |
-| Bandwidth (stretch, ac) | at least 25 MHz | 18.8 MHz | ss_hot (23.5 MHz at ff_hot) | extracted | missed at ss_hot and ff_hot, stretch |
+| Bandwidth (stretch, ac) | at least 25 MHz | 18.8 MHz | ss_hot (23.6 MHz at ff_hot) | extracted | missed at ss_hot and ff_hot, stretch |
 | Bus leakage at 125 C (stretch, leak) | at most 1 nA | 0.208 nA | ff_hot | extracted | met, stretch |
-| Bandwidth at 0.1 V (own row, ac) | at least 15 MHz | 18.8 MHz | ss_hot | extracted | met |
-| Phase margin at 0.1 V (own row, loop) | at least 55 deg | 71.8 deg | ss_cold | extracted | met |
-| Idle current (own row, power) | at most 150 uA | 116 uA | ff_hot | extracted | met |
-| Deselected input current (own row, deselect) | at most 1 uA | 0.83 uA | ff_hot | extracted | met |
-| Level-shifter flip (own row, lshift) | at most 20 ns | 8.6 ns | ss_cold, 3.0 V | extracted channel, schematic rt_ls | met |
-| Level-shifter device stress (own row, lshift) | at most 3.6 V | 3.501 V | tt, 3.6 V | extracted channel, schematic rt_ls | met |
-| Level-shifter thin-oxide stress (own row, lshift) | at most 1.65 V | 1.328 V | ff_hot, 3.0 V | extracted channel, schematic rt_ls | met |
-| Current between inputs at power-up (own row, powerup) | at most 5 uA | 1.07 uA | tt, sample 5 | extracted | met |
-| Device stress from vddh at 3.0 V and at vddl loss (own row, powerup) | at most 3.6 V | 3.440 V | ff_hot | extracted | met |
-| Device stress while switching channels (own row, settle) | at most 3.6 V | 3.422 V | ff_hot | extracted | met |
-| Thin-oxide stress while switching (own row, settle) | at most 1.65 V | 1.581 V | ff_hot | extracted | met |
-| Device stress through every mode change and vddl loss (own row, modes) | at most 3.6 V | 3.494 V | ss_cold, 3.6 V | extracted | met |
-| Thin-oxide stress through every mode change (own row, modes) | at most 1.65 V | 1.583 V | ff_hot, 3.0 V | extracted | met |
-| Thin-oxide stress in the off state (own row, offstate) | at most 1.65 V | 1.320 V | ff_hot, 3.0 V | extracted | met |
-| Model's phase margin from its fitted loop (own row, model) | at least 55 deg | 64.4 deg | ff_hot | model | met |
 
-The mode bench also prints the time the pad takes to come back within 2 mV of its value
-before vddl was lost (modes.return_ns, no limit): 672 ns at worst (ss_hot, 3.0 V).
+The project's own rows (device stress through every mode, level shifters, power-up,
+idle and deselected-input current) and the figures at each corner are in the datasheet,
+section "Signoff rows". Among them, a deselected input draws at most 0.58 uA (ff_cold)
+and the largest thick-oxide device voltage through every mode change is 3.515 V (ff_hot,
+3.0 V), both in the same CI run.
 
-The same run applies each of the four planted faults to a copy of the tree, and each
-fails its row: a G1 pull-down returned to vss (offstate_stress), the Miller capacitor at
-a tenth of its area in schematic and layout (phase_margin, and the model's phase margin,
-33.7 to 38.7 deg over the four corners), and a dead time of zero cycles (logic_bench).
+The same run applies each of the four planted faults of `signoff/reintap.toml` to a
+copy of the tree, and each fails its row: a G1 pull-down returned to vss (offstate_stress,
+4.17 to 4.60 V), the Miller capacitor at a tenth of its area in schematic and layout
+(phase_margin, 33.1 to 38.3 deg, and the model's phase margin, 33.2 to 38.4 deg, over the
+five corners), and a dead time of zero cycles (logic_bench). A quarter of the input pair
+drawn with its gate on the wrong input, planted in rt_buffer's layout, fails LVS in
+`signoff/rt_buffer.toml`.
 
-### Drawn blocks alone
+Each drawn leaf is also signed off alone, in a configuration whose one row simulates that
+leaf extracted and the rest as schematics. The table gives those rows from the same CI
+run.
 
-| Configuration | Row | Limit | Worst figure | Where | Source | Status |
-|---|---|---|---|---|---|---|
-| `signoff/rt_buffer.toml` | phase margin (loop) | at least 55 deg | 63.8 deg | ff_hot | extracted rt_buffer | met |
-| `signoff/rt_channel.toml` | off-state device stress (offstate_channel) | at most 3.6 V | 3.427 V | ff_hot, 3.0 V | extracted rt_channel | met |
+| Configuration | Row (bench) | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|---|
+| `signoff/rt_buffer.toml` | phase margin (loop) | at least 55 deg | 62.8 deg | ff_cold | met |
+| `signoff/rt_channel.toml` | off-state device stress (offstate) | at most 3.6 V | 3.436 V | ff_hot, 3.0 V | met |
+| `signoff/rt_vmid.toml` | mid-rail (vmid) | 1.9 to 2.6 V | 2.011 to 2.512 V | ff_hot, 3.0 V and ss_cold, 3.6 V | met |
+| `signoff/rt_bias.toml` | observe bandwidth (ac) | at least 15 MHz | 18.6 MHz | ss_hot | met |
+| `signoff/rt_pad.toml` | force resistance (force) | at most 400 Ohm | 265 Ohm | ss_hot | met |
+| `signoff/rt_core.toml` | off-state disturbance of the drawn core (offstate) | at most 5 mV | 0.319 mV on the schematic | ff_hot, 3.6 V | open, pending |
 
-Both drawn blocks have zero DRC errors with the kit's KLayout deck and match their
-schematics in LVS in the same runs; rt_buffer covers 27,752 um² and rt_channel 5,406 um².
-The crossed corners (sf, fs and passives against transistors) were run once outside CI
-and are tabled in the design review, section "Crossed corners".
+All five drawn leaves have zero DRC errors with the kit's KLayout deck and match their
+schematics in LVS in the same runs. Their sizes are given in the datasheet, section
+"Layout". The crossed corners (sf, fs and passives against transistors) were run once
+outside CI and are tabled in the design review, section "Crossed corners".
 
-Figures still unmet, and parts not yet built, are listed with their reasons in
-`signoff/pending`, which CI prints.
+`signoff/pending`, which CI prints, holds two rows. The first is the drawn core's
+off-state disturbance (`rt_core:spec:offstate_disturb`): the core's layout is not drawn
+yet, so that row is judged on the core's schematic with estimated wire loads and stays
+open. The second is the rt_top macro (the drawn core and the routed sequencer in one
+cell), which is not built yet, so the row of its locked limits is not run.
 
 ## Building and signing off
 
