@@ -80,8 +80,8 @@ drawn with its gate on the wrong input, planted in rt_buffer's layout, fails LVS
 `signoff/rt_buffer.toml`.
 
 Each drawn leaf is also signed off alone, in a configuration whose one row simulates that
-leaf extracted and the rest as schematics. The table gives those rows from the same CI
-run.
+leaf extracted and the rest as schematics. The table gives those rows, and the row of
+the core's own configuration, from the same CI run.
 
 | Configuration | Row (bench) | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|---|
