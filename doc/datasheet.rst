@@ -13,9 +13,9 @@ the buffer is disabled and the tester drives a trim voltage from the pad into th
 Each input passes through two stacked sg13_hv NMOS switches whose gates are biased at
 different levels while the channel is off, so a deselected input may swing from 0 to
 5.5 V while no device sees more than 3.6 V from gate to source, gate to drain or drain to
-source. A sequencer in
-1.2 V logic makes every change of channel or mode break-before-make. The main figure is
-an observe bandwidth of at least 15 MHz into the tester's 30 pF and 100 kOhm.
+source. A sequencer in 1.2 V logic makes every change of channel or mode
+break-before-make. The main figure is an observe bandwidth of at least 15 MHz into the
+tester's 30 pF and 100 kOhm.
 
 Features:
 
