@@ -18,7 +18,7 @@ LAYOUT_TMP  = build/layout/tmp
 
 AT = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: all synth flow sim stress mc crossed logic model layout drc lvs extract png datasheet rows test signoff clean
+.PHONY: all synth flow sim stress mc crossed logic model layout drc widespace lvs extract png datasheet rows test signoff clean
 
 all: synth
 
@@ -70,12 +70,16 @@ build/layout/%.gds: layout/%.py layout/drawing.py
 
 build/layout/rt_channel.gds: layout/rt_ls.py
 
-drc: layout
+drc: layout widespace
 	for cell in $(DRAWN) rt_ls; do \
 	  TMPDIR=$(abspath $(LAYOUT_TMP)) $(KLAYOUT_PY) $(KIT_KLAYOUT)/tech/drc/run_drc.py \
 	    --path=build/layout/$$cell.gds --topcell=$$cell --run_dir=build/drc/$$cell \
 	    --mp=1 --density_thr=1 --no_density || exit 1; \
 	done
+
+# Space beside wide metal (M1.f to M5.f), of which the kit's deck runs M1.f only
+widespace: layout
+	$(KLAYOUT_PY) scripts/wide_metal_space.py $(DRAWN:%=build/layout/%.gds) build/layout/rt_ls.gds
 
 # rt_ls has no configuration of its own: signoff extract matches it first
 lvs: layout
@@ -114,6 +118,7 @@ rows:
 # on six, whose last long runs would otherwise leave cores idle; their log follows.
 test: synth extract
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory widespace
 	mkdir -p build/signoff
 	( status=0; for config in $(BLOCKS); do signoff run -j 2 $$config || status=1; done; \
 	  exit $$status ) >build/signoff/blocks.log 2>&1 & blocks=$$!; \

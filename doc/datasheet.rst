@@ -87,7 +87,7 @@ The blocks are listed in the following table.
    * - rt_vmid
      - rppd ladder in interleaved units with replica diode, PMOS follower, 29 pF MIM
        decoupling
-     - drawn (25,633 um²) and extracted
+     - drawn (25,866 um²) and extracted
    * - rt_bias
      - rppd-referenced bias currents, and the keepers' reference (2 uA from vmid)
      - drawn (1,275 um²) and extracted
@@ -568,7 +568,12 @@ at the buck's edges, where the coupled charge of the deselected channel reaches 
 Every leaf is drawn by one klayout.db script with the kit's PCells and the drawing helpers
 that the scripts share (``layout/drawing.py``). Each passes the kit's KLayout DRC deck
 with no error and matches its schematic in LVS (CI run, the block's own configuration;
-rt_ls in its extraction through ``signoff/reintap.toml``). The core that places them is
+rt_ls in its extraction through ``signoff/reintap.toml``). The kit's deck checks the
+space beside metal wider than 10 um (rule M1.f) on Metal1 only; ``make widespace``, which
+``make test`` runs after the layouts are drawn, checks the same rule on Metal1 to Metal5
+(M1.f to M5.f) and found no violation in any block in the CI run. In rt_vmid the gaps
+between MIMs are 2 um, which leaves 0.8 um between the vddh and vss bottom plates, and the
+gaps between plates of one net are filled with Metal5. The core that places them is
 not drawn yet, so its wiring is still estimated. The blocks' sizes are listed below
 (``make layout``, bounding boxes of the GDS).
 
@@ -592,10 +597,10 @@ not drawn yet, so its wiring is still estimated. The blocks' sizes are listed be
      - 3,078 um²
      - latch halves drawn once and mirrored, alike on both sides
    * - rt_vmid
-     - 142.7 x 179.6 um
-     - 25,633 um²
+     - 143.2 x 180.6 um
+     - 25,866 um²
      - ladder in 60 interleaved 7.5 um units with a dummy at each end, follower and
-       replica side by side; the MIM array is 83 % of the area
+       replica side by side; the MIM array is 82 % of the area
    * - rt_bias
      - 30.6 x 41.6 um
      - 1,275 um²

@@ -16,7 +16,9 @@ Mos = sheet.mos
 # Floor plan (um): a band of XC5, XC6 and the devices under the 2 x 2 MIM grid
 # ------------------------------------------------------------------------------
 
-GAP = 1.5                  # between MIMs, so that vddh and vss bottom plates clear
+GAP = 2.0                  # between MIMs: their Metal5 bottom plates reach 0.6 um past
+                           # them, so vddh and vss plates are 0.8 um apart, over the
+                           # 0.6 um that lines wider than 10 um need (M5.f)
 BIG, MID, SMALL = 70.0, 35.0, 22.0
 XC5_AT = (1.0, 1.0)
 GRID_X, GRID_Y = 1.0, XC5_AT[1] + MID + GAP
@@ -54,20 +56,24 @@ caps = {
 for x, y, side in caps.values():
     sheet.mim(side, x, y)
 
-# top plates: straps across the gaps
+# top plates: straps across the gaps, 1 um onto each plate
 right_column, upper_row = COLUMN[1], ROW[1]
-rect("TopMetal1", right_column - 2.5, ROW[0] + 25.0, right_column + 1.0, ROW[0] + 45.0)
-rect("TopMetal1", right_column - 2.5, upper_row + 25.0, right_column + 1.0, upper_row + 45.0)
-rect("TopMetal1", COLUMN[0] + 20.0, upper_row - 2.5, COLUMN[0] + 50.0, upper_row + 1.0)
-rect("TopMetal1", COLUMN[1] + 20.0, upper_row - 2.5, COLUMN[1] + 50.0, upper_row + 1.0)
+column_gap, row_gap = COLUMN[0] + BIG, ROW[0] + BIG   # where the gaps between MIMs start
+rect("TopMetal1", column_gap - 1.0, ROW[0] + 25.0, right_column + 1.0, ROW[0] + 45.0)
+rect("TopMetal1", column_gap - 1.0, upper_row + 25.0, right_column + 1.0, upper_row + 45.0)
+rect("TopMetal1", COLUMN[0] + 20.0, row_gap - 1.0, COLUMN[0] + 50.0, upper_row + 1.0)
+rect("TopMetal1", COLUMN[1] + 20.0, row_gap - 1.0, COLUMN[1] + 50.0, upper_row + 1.0)
 xc6_x, xc6_y = XC6_AT
 rect("TopMetal1", XC5_AT[0] + MID - 1.0, 20.0, xc6_x + 1.0, 24.0)
 
-# bottom plates: vddh joins XC5, XC1, XC2 and XC3; vss joins XC4 and XC6
-rect("Metal5", 5.0, GRID_Y - 1.1, 30.0, GRID_Y - 0.4)
-rect("Metal5", COLUMN[0] + 10.0, upper_row - 1.1, COLUMN[0] + 60.0, upper_row - 0.4)
-rect("Metal5", right_column - 1.1, upper_row + 10.0, right_column - 0.4, upper_row + 60.0)
-rect("Metal5", xc6_x + 5.0, GRID_Y - 1.1, xc6_x + 18.0, GRID_Y - 0.4)
+# bottom plates: vddh joins XC5, XC1, XC2 and XC3; vss joins XC4 and XC6. Each gap
+# between plates of one net is filled along the whole side, so that no narrow notch
+# runs beside these wide plates (M5.f).
+PLATE = 0.6                # the PCell's Metal5 enclosure of its MIM
+rect("Metal5", XC5_AT[0] - PLATE, XC5_AT[1] + MID, XC5_AT[0] + MID + PLATE, GRID_Y)
+rect("Metal5", COLUMN[0] - PLATE, row_gap, column_gap + PLATE, upper_row)
+rect("Metal5", column_gap, upper_row - PLATE, right_column, upper_row + BIG + PLATE)
+rect("Metal5", xc6_x - PLATE, xc6_y + SMALL, xc6_x + SMALL + PLATE, GRID_Y)
 
 # ------------------------------------------------------------------------------
 # Ladder: interleaved unit segments, a dummy at each end

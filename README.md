@@ -122,7 +122,8 @@ and the test command, which `.ci/run` calls, is
     make test
 
 `make test` builds the sequencer netlist, every layout and its extraction, runs the
-tests of the project's Python (pytest), and then runs `signoff run`, whole, on
+tests of the project's Python (pytest) and the wide-metal space check of every layout
+(`make widespace`), and then runs `signoff run`, whole, on
 `signoff/reintap.toml` (the whole IP) and on the configuration of each drawn block:
 `signoff/rt_buffer.toml`, `signoff/rt_channel.toml`, `signoff/rt_vmid.toml`,
 `signoff/rt_bias.toml`, `signoff/rt_pad.toml` and `signoff/rt_core.toml` (the core,
@@ -138,7 +139,8 @@ The make targets are listed below.
 | `make stress` | the off-state and force benches, with the stress figure of every device |
 | `make mc` | the DC-error bench over 30 mismatch samples at 0.1, 0.8 and 1.5 V |
 | `make layout` | runs the script of each drawn block in `layout/` (rt_buffer, rt_channel with its rt_ls, rt_ls alone, rt_vmid, rt_bias, rt_pad), writing the GDS under `build/layout` |
-| `make drc` | the PDK's KLayout DRC deck on each layout, one thread, failing on any error |
+| `make drc` | the PDK's KLayout DRC deck on each layout, one thread, failing on any error, and `make widespace` |
+| `make widespace` | the space beside metal wider than 10 um (M1.f to M5.f) on each layout, which the PDK's deck checks on Metal1 only; `make test` runs it |
 | `make lvs` | LVS of each drawn block through `signoff` (rt_ls's in its extraction) |
 | `make extract` | capacitance extraction through `signoff extract`, then the parallel fingers merged into `build/reduced` |
 | `make png` | redraws `doc/<block>_layout.png` of each drawn block |
@@ -159,7 +161,7 @@ The make targets are listed below.
 | `rtl/` | the sequencer and its testbenches |
 | `benches/` | ngspice decks, one a bench; `benches/model/` holds the model bench's decks and `benches/datasheet/` the datasheet's |
 | `measure/` | settling-time, device-stress, model-fit and ripple measurement (Python) |
-| `scripts/` | synthesis, SPICE conversion of the sequencer, flow, logic bench, model bench and ripple capture, finger merge, layout pictures, crossed corners, datasheet curves and row tables |
+| `scripts/` | synthesis, SPICE conversion of the sequencer, flow, logic bench, model bench and ripple capture, finger merge, layout pictures, the wide-metal space check, crossed corners, datasheet curves and row tables |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `tests/` | tests of the measurement code and scripts, test inputs, planted faults |
 | `doc/` | datasheet with its curves, design review with its notes on each design failure, layout pictures |
