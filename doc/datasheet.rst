@@ -24,7 +24,7 @@ Features:
   channel change (ss_cold)
 - DC error before trim from -7.12 to +5.53 mV (mean and 3 sigma over mismatch, ff_hot
   and ff_cold)
-- off-state disturbance at most 2.67 mV from a 0 to 5.5 V, 2 MHz square on a deselected
+- off-state disturbance at most 2.68 mV from a 0 to 5.5 V, 2 MHz square on a deselected
   input (ff_cold, VDDH 3.6 V)
 - force path of at most 265 Ohm from pad to node (ss_hot)
 - 4.48 mW in observe mode (tt), 117 uA or less in idle (ff_hot)
@@ -39,10 +39,11 @@ estimated loads and the sequencer's standard cells are their transistor netlists
 estimated wire loads. signoff's own table labels the rows whose benches include the
 sequencer "met on the schematic", because those cells have no extracted layout. Unless
 stated otherwise the figures come from the ``signoff run`` of ``signoff/reintap.toml``
-that ``.ci/run`` made on a clean clone of this tree on 2026-12-21 (the *CI run*), at the
+that ``.ci/run`` made on a clean clone of this tree on 2026-12-24 (the *CI run*), at the
 five corners of section 5. The bounds in section 1 are the worst of the CI run, with the
 corner that gives each. The crossed corners of the design review, section "Crossed
-corners", stay within them for every row that they run.
+corners", run on the tree before rt_vmid's MIM plates were spaced for the wide-metal
+rule, stay within them for every row that they run.
 
 2. Block diagram
 ================
@@ -489,7 +490,7 @@ times dotted. It settles to 2 mV in 254 ns and 206 ns after the request, the seq
 The pad's deviation from its quiet level while deselected in0 carries a 0 to 5.5 V,
 2 MHz square with 5 ns edges, at tt with VDDH at 3.3 V (2.20 mV peak) and 3.6 V
 (2.42 mV), from the datasheet's runs of the earlier tree. On this tree the CI run gives
-at most 2.67 mV, at ff_cold with VDDH at 3.6 V (section 6.1).
+at most 2.68 mV, at ff_cold with VDDH at 3.6 V (section 6.1).
 
 .. image:: datasheet_disturbance.png
 
@@ -524,7 +525,7 @@ lists the numbers.
 .. image:: model_ripple.png
 
 The figures of the capture are given in the following table (``make model`` on this
-tree, tt).
+tree, tt, 2026-12-24).
 
 .. list-table::
    :header-rows: 1
@@ -536,25 +537,25 @@ tree, tt).
      - 20.00 mV
      - 20.00 mV
    * - Pad ripple, peak to peak
-     - 19.43 mV
+     - 19.40 mV
      - 19.38 mV
    * - Pad minus input, mean
      - -1.13 mV
      -
    * - Pad minus input, rms
-     - 1.34 mV
+     - 1.35 mV
      - 1.35 mV
    * - Pad minus input, peak
-     - 2.31 mV
+     - 2.28 mV
      - 2.49 mV
    * - 2 MHz line at the pad (input 8.11 mV)
      - 8.04 mV
      -
    * - Largest spur at the pad
-     - -18.0 dBc at 6 MHz
+     - -18.1 dBc at 6 MHz
      -
    * - Model minus core, rms and peak
-     - 0.10 mV and 0.74 mV
+     - 0.10 mV and 0.73 mV
      -
 
 The mean error is mostly the series resistor's drop into the tester's 100 kOhm (1 mV

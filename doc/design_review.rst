@@ -295,8 +295,8 @@ the force switch's PMOS (section 3). After the force switch became an NMOS alone
 second run, with the buffer and the channel extracted, met every binding and own row at
 all twelve crossings.
 
-The third run (``make crossed`` on this tree, every leaf extracted, the core's wiring
-estimated; 2026-12-20) again met every binding and own row at all twelve crossings and
+The third run (``make crossed`` on the tree of 2026-12-20, every leaf extracted, the
+core's wiring estimated) again met every binding and own row at all twelve crossings and
 missed only the bandwidth stretch row at the six crossings at 125 C (19.99 to
 22.68 MHz). The table below gives the range of each row over them.
 
@@ -338,7 +338,9 @@ missed only the bandwidth stretch row at the six crossings at 125 C (19.99 to
      - 0.022 nA (ss, bcs)
      - 0.207 nA (ff, wcs)
 
-Thin-oxide stress stays at or below 1.332 V in these benches (level shifter, sf, -40 C,
+That tree's rt_vmid had its MIMs 1.5 um apart, before the change for M5.f (section 3);
+the crossed corners were not run again after it. Thin-oxide stress stays at or below
+1.332 V in these benches (level shifter, sf, -40 C,
 3.6 V). The crossed benches do not run the sequencer, so its thin-oxide rows are not
 among them.
 
@@ -741,16 +743,16 @@ holds it; the pad figure on the core stays the one judged.
 These were seen in the runs named above and are not covered by a row of the
 specification; none of them is mended yet.
 
-- **CI time.** The whole sign-off of the seven configurations takes CI_TIME_PLACEHOLDER on
-  8 cores, over the 30 minutes aimed at. Every leaf now simulates extracted (the ladder
-  and bias resistors alone are 80 resistor units), five corners run where four did, and
-  the rows of S1 and S2 add points. The benches were made cheaper where the figures stay
-  the same to their printed digits (KLU in the ac, level-shifter, deselect, force and
-  leak benches; a looser truncation tolerance in the DC-error bench's start-up; VDDL lost
-  for 1 us instead of 2 in the mode bench). The largest remaining costs are the mode bench
-  (twelve runs of 4.5 us of the whole IP with its sequencer), the DC-error bench (450
-  runs, each a start-up of the whole core) and the function and settle benches. No row,
-  corner, level or sample was dropped.
+- **CI time.** The CI run of 2026-12-24, with the whole sign-off of the seven
+  configurations, took 39 minutes on 8 cores, over the 30 minutes aimed at. Every leaf
+  now simulates extracted (the ladder and bias resistors alone are 80 resistor units),
+  five corners run where four did, and the rows of S1 and S2 add points. The benches
+  were made cheaper where the figures stay the same to their printed digits (KLU in the
+  ac, level-shifter, deselect, force and leak benches; a looser truncation tolerance in
+  the DC-error bench's start-up; VDDL lost for 1 us instead of 2 in the mode bench). The
+  largest remaining costs are the mode bench (twelve runs of 4.5 us of the whole IP with
+  its sequencer), the DC-error bench (450 runs, each a start-up of the whole core) and
+  the function and settle benches. No row, corner, level or sample was dropped.
 - **Wake-up time.** The time from a buffer enable to a settled pad is up to about 0.5 us
   at ss_cold (section 3, slow first enable). No row asks for it; a user who leaves force
   mode or enables observe mode should wait that long. It is also most of the DC-error

@@ -27,7 +27,7 @@ change break-before-make.
 The table below gives the worst figure of each row of the specification over the five
 corners (tt, ss_cold, ss_hot, ff_hot and ff_cold) and every level that the row names. It
 comes from the `signoff run` of `signoff/reintap.toml` that `.ci/run` made on a clean
-clone of this tree on 2026-12-21. That CI run took 86 minutes on 8 cores. It ended
+clone of this tree on 2026-12-24. That CI run took 39 minutes on 8 cores. It ended
 `SIGNOFF PASS` for `signoff/reintap.toml` and for the configurations of the five drawn
 leaves, and `SIGNOFF OPEN` for `signoff/rt_core.toml`, whose off-state row is on the
 pending list (below).
@@ -50,7 +50,7 @@ flow's routed sequencer timed by OpenSTA.
 | Observe bandwidth, lowest of 0.1, 0.8, 1.5 V (ac) | at least 15 MHz | 18.8 MHz | ss_hot | extracted | met |
 | Settling after a select change, dead time included (settle) | at most 400 ns | 291 ns | ss_cold | extracted | met |
 | DC error before trim, mean and 3 sigma of 30 samples (dcerr) | within 12 mV | -7.12 mV | ff_hot, 1.5 V | extracted | met |
-| Off-state disturbance at the pad (offstate) | at most 5 mV | 2.67 mV | ff_cold, 3.6 V | extracted | met |
+| Off-state disturbance at the pad (offstate) | at most 5 mV | 2.68 mV | ff_cold, 3.6 V | extracted | met |
 | Off-state device stress (offstate) | at most 3.6 V | 3.478 V | ff_hot, 3.0 V | extracted | met |
 | Force resistance, pad to node (force) | at most 400 Ohm | 265 Ohm | ss_hot | extracted | met |
 | Buffer phase margin, lowest of 0.1, 0.8, 1.5 V (loop) | at least 55 deg | 62.4 deg | ff_cold | extracted | met |
@@ -95,7 +95,8 @@ the core's own configuration, from the same CI run.
 All five drawn leaves have zero DRC errors with the kit's KLayout deck and match their
 schematics in LVS in the same runs. Their sizes are given in the datasheet, section
 "Layout". The crossed corners (sf, fs and passives against transistors) were run once
-outside CI and are tabled in the design review, section "Crossed corners".
+outside CI, on the tree before rt_vmid's MIM plates were spaced for the wide-metal rule,
+and are tabled in the design review, section "Crossed corners".
 
 `signoff/pending`, which CI prints, holds two rows. The first is the drawn core's
 off-state disturbance (`rt_core:spec:offstate_disturb`): the core's layout is not drawn
