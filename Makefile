@@ -77,7 +77,7 @@ drc: layout widespace
 	    --mp=1 --density_thr=1 --no_density || exit 1; \
 	done
 
-# Space beside wide metal (M1.f to M5.f), of which the kit's deck runs M1.f only
+# Space beside wide metal (M1.f to M5.f), which the kit's deck misses between two wide lines
 widespace: layout
 	$(KLAYOUT_PY) scripts/wide_metal_space.py $(DRAWN:%=build/layout/%.gds) build/layout/rt_ls.gds
 

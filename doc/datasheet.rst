@@ -566,15 +566,17 @@ at the buck's edges, where the coupled charge of the deselected channel reaches 
 8. Layout
 =========
 
-Every leaf is drawn by one klayout.db script with the kit's PCells and the drawing helpers
-that the scripts share (``layout/drawing.py``). Each passes the kit's KLayout DRC deck
-with no error and matches its schematic in LVS (CI run, the block's own configuration;
-rt_ls in its extraction through ``signoff/reintap.toml``). The kit's deck checks the
-space beside metal wider than 10 um (rule M1.f) on Metal1 only; ``make widespace``, which
-``make test`` runs after the layouts are drawn, checks the same rule on Metal1 to Metal5
-(M1.f to M5.f) and found no violation in any block in the CI run. In rt_vmid the gaps
-between MIMs are 2 um, which leaves 0.8 um between the vddh and vss bottom plates, and the
-gaps between plates of one net are filled with Metal5. The core that places them is
+Every leaf is drawn by one klayout.db script with the kit's PCells and the drawing
+helpers that the scripts share (``layout/drawing.py``). Each passes the kit's KLayout
+DRC deck with no error and matches its schematic in LVS (CI run, the block's own
+configuration; rt_ls in its extraction through ``signoff/reintap.toml``). The kit's deck
+checks the space beside metal wider than 10 um (rules M1.f to M5.f) as a separation of
+each metal from its own wide parts, which passed rt_vmid's earlier MIM plates 0.3 um
+apart, both between two wide plates and across notches in one. ``make widespace``, which
+``make test`` runs after the layouts are drawn, checks those rules as a space check,
+notches included, and found no violation in any block in the CI run. In rt_vmid the gaps
+between MIMs are 2 um, which leaves 0.8 um between the vddh and vss bottom plates, and
+the gaps between plates of one net are filled with Metal5. The core that places them is
 not drawn yet, so its wiring is still estimated. The blocks' sizes are listed below
 (``make layout``, bounding boxes of the GDS).
 

@@ -706,15 +706,16 @@ drawn and listed as series units (60 of 7.5 um, 20 of 24 um), because each unit 
 its own heads (about 140 Ohm) and the extraction simulates them; the ladder's ratio is
 0.55 with the heads included.
 
-**Space beside rt_vmid's MIM plates (M5.f).** Each MIM's Metal5 bottom plate reaches
-0.6 um past the MIM, so with the MIMs 1.5 um apart the plates stood 0.3 um apart, where
+**Space beside rt_vmid's MIM plates (M5.f).** Each MIM's Metal5 bottom plate reaches 0.6
+um past the MIM, so with the MIMs 1.5 um apart the plates stood 0.3 um apart, where
 lines wider than 10 um need 0.6 um over a run of more than 10 um: six sites, between the
 vddh and vss plates and in the notches that short straps left between plates of one net.
-The kit's KLayout deck checks this rule on Metal1 only, so it passed. The MIMs are now
-2 um apart (0.8 um between the vddh and vss plates), the gaps between plates of one net
-are filled along their whole side, and ``make widespace`` (in ``make test``) checks the
-rule on Metal1 to Metal5 of every drawn block; on the previous layout it finds the same
-six sites.
+The kit's KLayout deck runs the rule as a separation of each metal from its own parts
+wider than 10 um, which reported none of these sites, where both sides are wide or a
+notch lies in one shape. The MIMs are now 2 um apart (0.8 um between the vddh and vss
+plates), the gaps between plates of one net are filled along their whole side, and
+``make widespace`` (in ``make test``) checks the rule on Metal1 to Metal5 of every drawn
+block; on the previous layout it finds the same six sites.
 
 **Power-up bench at ss_cold over mismatch.** With the keeper mirror and the listed
 resistor units, three of five mismatch samples at ss_cold stopped in the 1 ms ramp with

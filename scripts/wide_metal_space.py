@@ -3,8 +3,12 @@
 # ==============================================================================
 """Checks rules M1.f to M5.f of the kit's design rules: on Metal1 to Metal5, lines at
 least one of which is wider than 10 um must be 0.6 um apart where they run side by side
-for more than 10 um. The kit's KLayout deck runs M1.f only, so the drawn blocks are also
-checked here. Space inside one shape (a notch) counts as space.
+for more than 10 um. The kit's KLayout deck runs these rules as a separation of each
+metal from its own parts wider than 10 um. In KLayout 0.30.8 that construction reports a
+1 um line 0.3 um beside a 20 um plate but not two such plates 0.3 um apart, and the deck
+passed rt_vmid's MIM plates 0.3 um apart, between plates and across notches. Here each
+metal's space, notches included, is checked, and an edge pair is kept where either edge
+lies on a part wider than 10 um.
 
     $PYTHON_EXE scripts/wide_metal_space.py build/layout/rt_vmid.gds [...]
 

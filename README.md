@@ -92,17 +92,22 @@ the core's own configuration, from the same CI run.
 | `signoff/rt_pad.toml` | force resistance (force) | at most 400 Ohm | 265 Ohm | ss_hot | met |
 | `signoff/rt_core.toml` | off-state disturbance of the drawn core (offstate) | at most 5 mV | 0.319 mV on the schematic | ff_hot, 3.6 V | open, pending |
 
-All five drawn leaves have zero DRC errors with the kit's KLayout deck and match their
-schematics in LVS in the same runs. Their sizes are given in the datasheet, section
+All five drawn leaves have zero DRC errors with the kit's KLayout deck, none under the
+wide-metal space check (`make widespace`), and match their schematics in LVS in the same
+runs. Their sizes are given in the datasheet, section
 "Layout". The crossed corners (sf, fs and passives against transistors) were run once
 outside CI, on the tree before rt_vmid's MIM plates were spaced for the wide-metal rule,
 and are tabled in the design review, section "Crossed corners".
 
-`signoff/pending`, which CI prints, holds two rows. The first is the drawn core's
+`signoff/pending`, which CI prints, holds three rows. The first is the drawn core's
 off-state disturbance (`rt_core:spec:offstate_disturb`): the core's layout is not drawn
 yet, so that row is judged on the core's schematic with estimated wire loads and stays
 open. The second is the rt_top macro (the drawn core and the routed sequencer in one
-cell), which is not built yet, so the row of its locked limits is not run.
+cell), which is not built yet, so the row of its locked limits is not run. The third
+(`kit_wide_metal_space`) is a fault of the PDK's KLayout deck, which signoff's DRC runs:
+its rules for the space beside metal wider than 10 um (M1.f to M5.f) passed rt_vmid's
+earlier MIM plates 0.3 um apart, so `make widespace` stands in for them on every drawn
+block.
 
 ## Building and signing off
 
@@ -141,7 +146,7 @@ The make targets are listed below.
 | `make mc` | the DC-error bench over 30 mismatch samples at 0.1, 0.8 and 1.5 V |
 | `make layout` | runs the script of each drawn block in `layout/` (rt_buffer, rt_channel with its rt_ls, rt_ls alone, rt_vmid, rt_bias, rt_pad), writing the GDS under `build/layout` |
 | `make drc` | the PDK's KLayout DRC deck on each layout, one thread, failing on any error, and `make widespace` |
-| `make widespace` | the space beside metal wider than 10 um (M1.f to M5.f) on each layout, which the PDK's deck checks on Metal1 only; `make test` runs it |
+| `make widespace` | the space beside metal wider than 10 um (M1.f to M5.f) on each layout, which the PDK's deck misses between two wide lines and across a notch; `make test` runs it |
 | `make lvs` | LVS of each drawn block through `signoff` (rt_ls's in its extraction) |
 | `make extract` | capacitance extraction through `signoff extract`, then the parallel fingers merged into `build/reduced` |
 | `make png` | redraws `doc/<block>_layout.png` of each drawn block |
